@@ -1,0 +1,161 @@
+* phase_detector: rising-edge phase detector with blanking and test-mode gate
+.subckt phase_detector sig ref test_mode test_window reset blank gate gate_b vdd vss
+
+* Two static edge-triggered flops with D high (six-NAND type), one on sig and one on ref.
+* The gate starts from the sig flop's latched output and stops from the ref flop's first stage
+* (ref_set_b), which is enough because the ref edge clears both flops right after.
+
+* sig flop: sig_set_b = NAND(sig_hold, sig, sig_clear_b)
+XPs1a sig_set_b sig_hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPs1b sig_set_b sig vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPs1c sig_set_b sig_clear_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNs1a sig_set_b sig s1x vss sg13_lv_nmos w=1.5u l=0.13u
+XNs1b s1x sig_hold s1y vss sg13_lv_nmos w=1.5u l=0.13u
+XNs1c s1y sig_clear_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+* sig_arm_b = NAND(sig_set_b, sig, sig_arm)
+XPs2a sig_arm_b sig_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs2b sig_arm_b sig vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs2c sig_arm_b sig_arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNs2a sig_arm_b sig s2x vss sg13_lv_nmos w=0.8u l=0.13u
+XNs2b s2x sig_set_b s2y vss sg13_lv_nmos w=0.8u l=0.13u
+XNs2c s2y sig_arm vss vss sg13_lv_nmos w=0.8u l=0.13u
+* sig_arm = NAND(sig_arm_b, sig_clear_b), D tied high
+XPs3a sig_arm sig_arm_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs3b sig_arm sig_clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNs3a sig_arm sig_arm_b s3x vss sg13_lv_nmos w=0.8u l=0.13u
+XNs3b s3x sig_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+* sig_hold = NAND(sig_arm, sig_set_b)
+XPs4a sig_hold sig_arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs4b sig_hold sig_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNs4a sig_hold sig_arm s4x vss sg13_lv_nmos w=0.8u l=0.13u
+XNs4b s4x sig_set_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* ref flop, same sizes
+XPr1a ref_set_b ref_hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPr1b ref_set_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPr1c ref_set_b ref_clear_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNr1a ref_set_b ref r1x vss sg13_lv_nmos w=1.5u l=0.13u
+XNr1b r1x ref_hold r1y vss sg13_lv_nmos w=1.5u l=0.13u
+XNr1c r1y ref_clear_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+XPr2a ref_arm_b ref_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr2b ref_arm_b ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr2c ref_arm_b ref_arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNr2a ref_arm_b ref r2x vss sg13_lv_nmos w=0.8u l=0.13u
+XNr2b r2x ref_set_b r2y vss sg13_lv_nmos w=0.8u l=0.13u
+XNr2c r2y ref_arm vss vss sg13_lv_nmos w=0.8u l=0.13u
+XPr3a ref_arm ref_arm_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr3b ref_arm ref_clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNr3a ref_arm ref_arm_b r3x vss sg13_lv_nmos w=0.8u l=0.13u
+XNr3b r3x ref_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+XPr4a ref_hold ref_arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr4b ref_hold ref_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNr4a ref_hold ref_arm r4x vss sg13_lv_nmos w=0.8u l=0.13u
+XNr4b r4x ref_set_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* ref flop output latch, unused, kept so that ref_set_b carries the same load as sig_set_b
+XPr5a ref_q ref_set_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XPr5b ref_q ref_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNr5a ref_q ref_set_b r5x vss sg13_lv_nmos w=1.2u l=0.13u
+XNr5b r5x ref_q_b vss vss sg13_lv_nmos w=1.2u l=0.13u
+XPr6a ref_q_b ref_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr6b ref_q_b ref_arm_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPr6c ref_q_b ref_clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNr6a ref_q_b ref_q r6x vss sg13_lv_nmos w=0.8u l=0.13u
+XNr6b r6x ref_arm_b r6y vss sg13_lv_nmos w=0.8u l=0.13u
+XNr6c r6y ref_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* Self-timed clear. A ref edge clears the sig flop at once, and the ref flop only once sig_q is
+* low, so the gate cannot glitch high while the two flops recover. The whole pulse lasts about
+* seven gate delays, which is the band near 360 deg where a sig edge is lost.
+* stopping = NOT ref_set_b
+XPd1 stopping ref_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XNd1 stopping ref_set_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* held = reset OR blank
+XPh1a h1 reset vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPh1b held_b blank h1 vdd sg13_lv_pmos w=1u l=0.13u
+XNh1a held_b reset vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNh1b held_b blank vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPh2 held held_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNh2 held held_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sig_clear_b = NOR(stopping, held)
+XPc1a sc1 held vdd vdd sg13_lv_pmos w=3u l=0.13u
+XPc1b sig_clear_b stopping sc1 vdd sg13_lv_pmos w=3u l=0.13u
+XNc1a sig_clear_b held vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNc1b sig_clear_b stopping vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* ref_clear_b = NOT(reset OR (stopping AND sig_q_b)), one AOI stage
+XPc2a rc1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u
+XPc2b ref_clear_b stopping rc1 vdd sg13_lv_pmos w=3u l=0.13u
+XPc2c ref_clear_b sig_q_b rc1 vdd sg13_lv_pmos w=3u l=0.13u
+XNc2a ref_clear_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNc2b ref_clear_b stopping c2x vss sg13_lv_nmos w=1.5u l=0.13u
+XNc2c c2x sig_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* sig flop output latch: sig_q = NAND(sig_set_b, sig_q_b), sig_q_b = NAND(sig_q, sig_arm_b, sig_clear_b)
+XPs5a sig_q sig_set_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XPs5b sig_q sig_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNs5a sig_q sig_set_b s5x vss sg13_lv_nmos w=1.2u l=0.13u
+XNs5b s5x sig_q_b vss vss sg13_lv_nmos w=1.2u l=0.13u
+XPs6a sig_q_b sig_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs6b sig_q_b sig_arm_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPs6c sig_q_b sig_clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNs6a sig_q_b sig_q s6x vss sg13_lv_nmos w=0.8u l=0.13u
+XNs6b s6x sig_arm_b s6y vss sg13_lv_nmos w=0.8u l=0.13u
+XNs6c s6y sig_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* Stop trim: an always-on transmission gate in the stop path stands for the start path's extra
+* inverter, so that start and stop reach the gate after the same delay.
+XNt2 ref_set_b vdd ref_trim vss sg13_lv_nmos w=0.6u l=0.13u
+XPt2 ref_set_b vss ref_trim vdd sg13_lv_pmos w=1.2u l=0.13u
+
+* window_b = NAND(sig_q, ref_trim, normal_mode)
+XPw1a window_b sig_q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPw1b window_b ref_trim vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPw1c window_b normal_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNw1a window_b sig_q w1x vss sg13_lv_nmos w=1.5u l=0.13u
+XNw1b w1x ref_trim w1y vss sg13_lv_nmos w=1.5u l=0.13u
+XNw1c w1y normal_mode vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* test-mode select
+XPm0 normal_mode test_mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNm0 normal_mode test_mode vss vss sg13_lv_nmos w=0.3u l=0.13u
+* test_b = NAND(test_window, test_mode)
+XPm1a test_b test_window vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPm1b test_b test_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNm1a test_b test_window m1x vss sg13_lv_nmos w=1u l=0.13u
+XNm1b m1x test_mode vss vss sg13_lv_nmos w=1u l=0.13u
+* gate_mid = NAND(window_b, test_b)
+XPm2a gate_mid window_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+XPm2b gate_mid test_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+XNm2a gate_mid window_b m2x vss sg13_lv_nmos w=3u l=0.13u
+XNm2b m2x test_b vss vss sg13_lv_nmos w=3u l=0.13u
+
+* Output split for the ring's gate switches (about 0.6 pF on gate and 1.5 pF on gate_b). The
+* true side has four tapered inverters and the complement three larger ones, which gives about the
+* same delay. Cross-coupled inverters then line up the two crossings.
+XPo1 gate_1 gate_mid vdd vdd sg13_lv_pmos w=3u l=0.13u
+XNo1 gate_1 gate_mid vss vss sg13_lv_nmos w=1.5u l=0.13u
+XPo2 gate_2 gate_1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XNo2 gate_2 gate_1 vss vss sg13_lv_nmos w=4u l=0.13u
+XPo3 gate_3 gate_2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XNo3 gate_3 gate_2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XPo4 gate gate_3 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8
+XNo4 gate gate_3 vss vss sg13_lv_nmos w=32u l=0.13u ng=4
+XPb1 gate_b1 gate_mid vdd vdd sg13_lv_pmos w=6u l=0.13u
+XNb1 gate_b1 gate_mid vss vss sg13_lv_nmos w=3u l=0.13u
+XPb2 gate_b2 gate_b1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XNb2 gate_b2 gate_b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XPb3 gate_b gate_b2 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
+XNb3 gate_b gate_b2 vss vss sg13_lv_nmos w=64u l=0.13u ng=8
+XPx1 gate gate_b vdd vdd sg13_lv_pmos w=8u l=0.13u
+XNx1 gate gate_b vss vss sg13_lv_nmos w=4u l=0.13u
+XPx2 gate_b gate vdd vdd sg13_lv_pmos w=8u l=0.13u
+XNx2 gate_b gate vss vss sg13_lv_nmos w=4u l=0.13u
+
+* wire estimates
+Cw_sig sig vss 3f
+Cw_ref ref vss 3f
+Cw_mid gate_mid vss 2f
+.ends phase_detector

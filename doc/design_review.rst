@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each finding below is a concrete case that broke the plan, with the fix taken and where it is
+covered now. Cases R11 to R15 came from a second reading of the plan, after the first cut was
+built. "Pending" means the covering bench or logic does not exist yet and the case stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A gate start kicks charge into vbn and vbp. The bias recovers with C/gm, so the error is the
+       charge over the bias current whatever the decoupling, about 5 LSB per start in the plan.
+     - high
+     - Budget the kick as charge, under 0.05 LSB of time per start. A dummy starved branch switched
+       by gate_b keeps the bias load constant.
+     - carry and hold print the charge per start (rows bias_kick_vbn, bias_kick_vbp), and
+       residue_carry
+   * - R2
+     - A cumulative code 14 (8K + P) + F wraps at 14 x 2^28, so a read across a counter wrap is
+       536,870,912 LSB too large.
+     - high
+     - Field-by-field differences, K modulo 2^25, a 32-bit accumulator with overflow.
+     - tests/logic/readout_tb.sv, which starts K at 2^25 - 3 and reads across the wrap
+   * - R3
+     - reset_n with enable low lets fast_settle expire while the detectors are off, and valid rose
+       during fast_settle.
+     - high
+     - fast_settle on the first power-up after reset_n and on any power-up with resettle high, and
+       not marked done until it has run to its end. code_valid stays low until it has ended.
+     - rtl/huaro_sequencer.sv. The startup bench and the logic bench are still to cover it
+       (logic bench pending)
+   * - R4
+     - The planned benches needed about 290 core-minutes of CI.
+     - high
+     - One gate per case from held coupling nodes, a 100 ns test window, short faults, and a
+       budget measured from the first whole-circuit run.
+     - CPU time of every bench in the README
+   * - R5
+     - Per-gate errors and hold drift summed over a row's extra gates exceeded residue_carry and
+       hold_leakage.
+     - high
+     - 0.2 LSB per gate in all and 0.25 LSB/us of hold drift at fast and 85 C.
+     - carry and hold benches
+   * - R6
+     - In digital carry a clear timed by the 20 MHz clock ate the next gate, and clearing the
+       prescaler could advance the counter.
+     - medium
+     - sample_clock clears the ring and prescaler right after ready. The counter ignores wrap edges
+       under ring_reset, and after a clear the logic takes K at the gate's rising edge, so an edge
+       from a clear is never counted in a code.
+     - readout_tb (digital carry cases); the 100 kHz, 355 deg case waits for the logic bench
+   * - R7
+     - TSPC floating nodes lose the prescaler count in a 2 us hold at fast and 85 C.
+     - medium
+     - Keepers on the TSPC nodes, and the stage 0 latch closed while the ring is off.
+     - hold bench (hold_leakage)
+   * - R8
+     - Near 360 deg the gate is low for under 0.7 ns and the next gate restarts the ring under a
+       read.
+     - medium
+     - blank holds the sig flop clear from the gate's fall to ready, so such a gate is skipped.
+     - blank bench at 359.8 deg (rows blank_skip, blank_gates)
+   * - R9
+     - The logic's clock ran in power-down, and no bench counted the logic's power.
+     - medium
+     - The logic gates its own clock while off. Power figures add the logic from the flow's
+       netlist once it exists.
+     - rtl/huaro_sequencer.sv; power_cycle states that its figure is the analog part alone until
+       the flow exists
+   * - R10
+     - Cross-coupling inverters powered while the ring is off regenerate a stage caught
+       mid-transition.
+     - medium
+     - The cross-coupling inverters share the stage's gated rails.
+     - carry bench

@@ -1,0 +1,84 @@
+# Design notes
+
+Each design failure met so far, with its cause and the fix. Figures name the run that showed them.
+
+## Phase detector
+
+**A gate that never ends cleanly.** The first cut took the gate from the sig flop's first stage
+(the six-NAND flop's set node). That node is low only while sig is high, so a sig duty below the
+phase would have ended the gate early. The gate now starts from the flop's latched output and
+stops from the ref flop's first stage, which the ref edge's clear follows at once.
+
+**Every sig edge lost near 360 deg.** With the clear pulse taken from the ref flop's output through
+four inverters, the clear lasted from 0.34 ns to 0.73 ns after the ref edge. At 1 MHz and 359.8 deg
+the sig edge comes 0.55 ns after the ref edge, so it fell inside the clear in every period and no
+gate ever started (blank bench, tt: one gate in four periods). The clear is now self-timed: the ref
+edge clears the sig flop at once and the ref flop as soon as sig_q is low, through one AOI stage.
+The band where a sig edge is lost now ends 0.49 ns after the ref edge at tt, and the blank bench
+shows a gate every other period with none started under a read.
+
+**Output drive.** The ring's gate switches load gate with about 0.6 pF and gate_b with about
+1.5 pF. The first output stage (10 um PMOS) gave edges of several hundred ps. It is now a tapered
+chain of four stages for gate and three for gate_b, with 45 ps and 41 ps edges at tt, and gate_b
+leads gate by about 15 ps at both edges.
+
+## Zero-crossing detector
+
+These were met while the detector was designed alone, in its own run folder.
+
+- Stacked MOS pseudo-resistors do not work here. A pair or a stack of devices cannot carry tens of
+  pA while the first inverter's output swings at 1 MHz, because the inner node pumps up and shuts
+  the top device off, so there was no DC feedback. The pseudo-resistor is now two single devices
+  used as one-way current sources.
+- The first inverter's gate tunnelling current acts as a leak of tens of Gohm on the coupling
+  node. It limits how weak the pseudo-resistor can be.
+- At ff and 85 C the thin-oxide NMOS leaks about 1.6 nA at zero gate voltage even at 10 um length,
+  which brings the sink side down to about 0.4 Gohm at full swing.
+- Kicks from the first inverter's output unbalanced the two pseudo-resistor sides by 10 to 20%.
+  100 fF on each bias node fixed that, and a ten-copy branch keeps the source bias following.
+- Default gmin (1e-12 S) gave wrong operating points at pA currents. Benches that include the
+  detector set gmin to 1e-15.
+
+## Ring
+
+These were met while the ring was designed alone, in its own run folder.
+
+- With one gated rail pair shared by both halves of a stage, a stopped stage that was about to
+  switch discharged its high node into its low node through the two halves' PMOS. Each half stage
+  now has its own gated rails.
+- Inverters of 0.6/1.2 um behind 2/4 um switches gave 134 ps per stage at tt, because the
+  three-device stack and the sampler load dominate. The stage now uses 3/9 um inverters, switches
+  about ten times wider and light starving.
+- With 0.13 um PMOS switches, hold drift at fast and 85 C was 1.3 LSB/us, because switch leakage
+  recharged the floating rails. 0.18 um PMOS switches balance the NMOS leakage and bring it to
+  about 0.27 LSB/us.
+
+## Whole-circuit benches
+
+**The operating point.** A deck with the whole converter powered at t = 0 spent minutes in gmin
+and source stepping and then failed, because the flops, latches and the gated-off ring have no
+unique DC state. The converter's supply now comes up from 0 V in the first 20 ns, so that the
+operating point has every latch unpowered. The detectors have their own supply (vdd_in), which is
+on from the start.
+
+**The held coupling nodes.** A plain operating point with the detectors on and the inputs at 0 V
+put the coupling node at 0.654 V at tt, while a detector settled under a 1 MHz input sits at
+0.621 V. The one-way pseudo-resistor balances where the first inverter's output is high half the
+time, which is its trip point, not the no-signal operating point. The benches now tie each first
+inverter's input to its output for the operating point only (0.619 V at tt), then release the tie
+and start the inputs.
+
+**Co-simulation limits.** ngspice's Icarus bridge passes at most 32 output bits: with a 33-bit
+output vector every output stayed at 0. The co-simulation wrapper now sends code[25:0] and one bit
+that flags any higher bit. The bridge also does not survive a circuit reset (`alterparam` with
+`reset`): the second load reports 0 ports, so no bench resets its circuit.
+
+**Time steps.** ngspice limits its step to the print step. A `.tran 2p` deck took minutes for a
+few microseconds of mostly idle logic. The benches print at 1 ns with a 10 ns maximum step and let
+the error control shorten the step on edges.
+
+**A time step too small.** The convert deck stopped with a time step of 1e-20 at a detector's
+output edge (at 1.25 us into the run at tt with abstol 1e-13, and again at 0.498 us with abstol
+1e-12 after the prescaler changed). Small changes of tolerance moved or removed the failure. In
+each case the solver had taken 3 to 4 ns steps up to the edge and then could not converge on the
+buffer's regeneration. A 2 ns step limit in the benches that include the detectors ran through.
