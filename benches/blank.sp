@@ -22,11 +22,12 @@ Xsc gate digital_carry reset sample ready blank clear vdd 0 sample_clock
 * the ring's fourteen gate switch pairs and ten sampler clocks as loads
 XLg gate 0 0 0 sg13_lv_nmos w=32u l=0.13u ng=4 m=14
 XLb gate_b vdd vdd vdd sg13_lv_pmos w=60u l=0.18u ng=6 m=14
-XLs sample 0 0 0 sg13_lv_nmos w=1u l=0.13u m=10
+XLs sample 0 0 0 sg13_lv_nmos w=2u l=0.13u m=10
+XLp sample vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=50
 
 .options method=gear
-.tran 1n 4.3u 0 20n
-.save v(vdd) v(gate) v(blank)
+.tran 1n 4.3u 0 0.5n
+.save v(vdd) v(gate) v(blank) v(sample) v(ready)
 .control
 run
 meas tran supply_v find v(vdd) at = 100n
@@ -39,5 +40,14 @@ let gates = mean(step gt 0.5) * (n - 1)
 let restarts = mean((step gt 0.5) * blanked) * (n - 1)
 echo "gates = $&gates"
 echo "restarts_under_read = $&restarts"
+
+* sampler clock and ready after the first gate's fall
+meas tran gate_fall when v(gate) = $&half fall = 1
+meas tran sample_rise when v(sample) = $&half rise = 1 from = $&gate_fall
+meas tran ready_rise when v(ready) = $&half rise = 1 from = $&gate_fall
+let sample_delay_ns = (sample_rise - gate_fall) * 1e9
+let ready_delay_ns = (ready_rise - gate_fall) * 1e9
+echo "sample_delay_ns = $&sample_delay_ns"
+echo "ready_delay_ns = $&ready_delay_ns"
 .endc
 .end

@@ -52,7 +52,7 @@ Xlogic clock reset_n enable low low low low low low low
 + v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25)
 
 .control
-tran 1n 4.8u 0 10n
+tran 1n 4.8u 0 2n
 rusage time
 
 meas tran supply_v find v(vdd) at = 100n

@@ -63,8 +63,8 @@ Bpower power_on 0 v = max(v(power_logic), {vdd} * max(0, 1 - time / {release}))
 .save v(vdd_in) v(enable) v(code_valid) i(vdd) i(vdd_in)
 
 .control
-* 2 ns step limit: longer steps into a detector edge can fail to converge
-tran 1n 6.8u 0 2n
+* 0.5 ns step limit: with 2 ns steps the solver stepped into a detector edge and failed
+tran 1n 6.8u 0 0.5n
 rusage time
 
 let half = v(vdd_in)[0] / 2

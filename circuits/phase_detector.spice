@@ -6,13 +6,14 @@
 * (ref_set_b), which is enough because the ref edge clears both flops right after.
 
 * sig flop: sig_set_b = NAND(sig_hold, sig, sig_clear_b)
+* first stage wider, since its fall starts the gate; NMOS stacks 1.5x for three in series
 XPs1a sig_set_b sig_hold vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPs1b sig_set_b sig vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPs1c sig_set_b sig_clear_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNs1a sig_set_b sig s1x vss sg13_lv_nmos w=1.5u l=0.13u
 XNs1b s1x sig_hold s1y vss sg13_lv_nmos w=1.5u l=0.13u
 XNs1c s1y sig_clear_b vss vss sg13_lv_nmos w=1.5u l=0.13u
-* sig_arm_b = NAND(sig_set_b, sig, sig_arm)
+* sig_arm_b = NAND(sig_set_b, sig, sig_arm), off the timed path, near minimum
 XPs2a sig_arm_b sig_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XPs2b sig_arm_b sig vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XPs2c sig_arm_b sig_arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -67,7 +68,7 @@ XNr6c r6y ref_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 * Self-timed clear. A ref edge clears the sig flop at once, and the ref flop only once sig_q is
 * low, so the gate cannot glitch high while the two flops recover. The whole pulse lasts about
 * seven gate delays, which is the band near 360 deg where a sig edge is lost.
-* stopping = NOT ref_set_b
+* stopping = NOT ref_set_b, sized to clear both flops within two gate delays
 XPd1 stopping ref_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNd1 stopping ref_set_b vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -79,7 +80,7 @@ XNh1b held_b blank vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPh2 held held_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNh2 held held_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* sig_clear_b = NOR(stopping, held)
+* sig_clear_b = NOR(stopping, held), series PMOS 3u so the clear releases quickly
 XPc1a sc1 held vdd vdd sg13_lv_pmos w=3u l=0.13u
 XPc1b sig_clear_b stopping sc1 vdd sg13_lv_pmos w=3u l=0.13u
 XNc1a sig_clear_b held vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -94,6 +95,7 @@ XNc2b ref_clear_b stopping c2x vss sg13_lv_nmos w=1.5u l=0.13u
 XNc2c c2x sig_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * sig flop output latch: sig_q = NAND(sig_set_b, sig_q_b), sig_q_b = NAND(sig_q, sig_arm_b, sig_clear_b)
+* sig_q drives the gate path, so it matches the ref output latch that loads ref_set_b
 XPs5a sig_q sig_set_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XPs5b sig_q sig_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNs5a sig_q sig_set_b s5x vss sg13_lv_nmos w=1.2u l=0.13u
@@ -110,7 +112,7 @@ XNs6c s6y sig_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XNt2 ref_set_b vdd ref_trim vss sg13_lv_nmos w=0.6u l=0.13u
 XPt2 ref_set_b vss ref_trim vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* window_b = NAND(sig_q, ref_trim, normal_mode)
+* window_b = NAND(sig_q, ref_trim, normal_mode), 1u/1.5u to drive gate_mid's 3u pair
 XPw1a window_b sig_q vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPw1b window_b ref_trim vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPw1c window_b normal_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -118,7 +120,7 @@ XNw1a window_b sig_q w1x vss sg13_lv_nmos w=1.5u l=0.13u
 XNw1b w1x ref_trim w1y vss sg13_lv_nmos w=1.5u l=0.13u
 XNw1c w1y normal_mode vss vss sg13_lv_nmos w=1.5u l=0.13u
 
-* test-mode select
+* test-mode select, static during a gate, near minimum
 XPm0 normal_mode test_mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNm0 normal_mode test_mode vss vss sg13_lv_nmos w=0.3u l=0.13u
 * test_b = NAND(test_window, test_mode)
@@ -126,7 +128,7 @@ XPm1a test_b test_window vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPm1b test_b test_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNm1a test_b test_window m1x vss sg13_lv_nmos w=1u l=0.13u
 XNm1b m1x test_mode vss vss sg13_lv_nmos w=1u l=0.13u
-* gate_mid = NAND(window_b, test_b)
+* gate_mid = NAND(window_b, test_b), 3u to start the driver taper
 XPm2a gate_mid window_b vdd vdd sg13_lv_pmos w=3u l=0.13u
 XPm2b gate_mid test_b vdd vdd sg13_lv_pmos w=3u l=0.13u
 XNm2a gate_mid window_b m2x vss sg13_lv_nmos w=3u l=0.13u

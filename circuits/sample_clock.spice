@@ -8,17 +8,30 @@
 XPi0 off gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNi0 off gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* 0.7 ns delay, two long-channel stages
+* About 2.8 ns at tt and 3.3 ns at slow, eight long-channel stages. The prescaler's stage 0 latch
+* can take 2.5 ns at slow to resolve a stage caught mid-swing, and its ripple 0.9 ns, so sample
+* waits for both.
 XPa1 a1 off vdd vdd sg13_lv_pmos w=0.6u l=0.8u
 XNa1 a1 off vss vss sg13_lv_nmos w=0.3u l=0.8u
 XPa2 a2 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
 XNa2 a2 a1 vss vss sg13_lv_nmos w=0.3u l=0.8u
-
-* sample = off AND a2, driving ten sampler clocks
+XPa3 a3 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa3 a3 a2 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XPa4 a4 a3 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa4 a4 a3 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XPa5 a5 a4 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa5 a5 a4 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XPa6 a6 a5 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa6 a6 a5 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XPa7 a7 a6 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa7 a7 a6 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XPa8 a8 a7 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XNa8 a8 a7 vss vss sg13_lv_nmos w=0.3u l=0.8u
+* sample = off AND a8, driving ten sampler clocks
 XPs1a sample_b off vdd vdd sg13_lv_pmos w=1u l=0.13u
-XPs1b sample_b a2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPs1b sample_b a8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNs1a sample_b off s1x vss sg13_lv_nmos w=1u l=0.13u
-XNs1b s1x a2 vss vss sg13_lv_nmos w=1u l=0.13u
+XNs1b s1x a8 vss vss sg13_lv_nmos w=1u l=0.13u
 XPs2 sample sample_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 XNs2 sample sample_b vss vss sg13_lv_nmos w=3u l=0.13u
 

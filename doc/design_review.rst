@@ -82,3 +82,45 @@ signoff/pending.
      - medium
      - The cross-coupling inverters share the stage's gated rails.
      - carry bench
+   * - R11
+     - After a cold start at 5 kHz and 500 mV, fast_settle ends a quarter period in and leaves the
+       coupling capacitor holding a large part of the input, which the 10 Gohm pseudo-resistor
+       takes milliseconds to remove while code_valid is already high. At 1 MHz the ripple left is
+       a few mV.
+     - high
+     - Still open. Measured on the detector alone at tt: 5 kHz, 500 mV leaves 210 mV (23.7 deg late,
+       recovering with a 9.4 ms time constant), 1 MHz, 200 mV leaves 6.7 mV (about 2 deg). The
+       sequencer must end fast_settle in steps over several periods and hold code_valid low until
+       the offset is negligible.
+     - signoff/pending (zcd_cold_start)
+   * - R12
+     - A stage 0 level held near the prescaler's threshold flips after the samplers have read but
+       before the ripple ends, so sampler 0 and the count disagree by 98 LSB.
+     - medium
+     - A stage 0 latch in the prescaler closes shortly after the gate's fall and feeds both the
+       toggle flops and sampler 0 (level0), so both read one decision.
+     - prescaler unit benches; carry and hold read every gate through it
+   * - R13
+     - At 5 kHz the detector's high-pass shift depends on amplitude through the inverter's
+       clipped swing across the pseudo-resistor, so a fixed offset cannot correct it.
+     - medium
+     - The pseudo-resistor is specified at full output swing (12.8 Gohm at tt). Measured on the
+       detector alone at tt, 5 kHz: -1.87 deg at 100 mV against -1.75 deg at 500 mV, a
+       difference of 0.12 deg. At ff and 85 C the sink side falls to 0.41 Gohm, so the fast corner
+       is still open.
+     - signoff/pending (zcd_amplitude_shift)
+   * - R14
+     - In digital carry a cleared ring floats for up to 200 us, drifts out of its cleared state,
+       and the next gate starts from an unknown one.
+     - high
+     - sample_clock holds clear from just after ready until the next gate rises whenever
+       digital_carry is high.
+     - circuits/sample_clock.spice. The 197 us transistor case at fast and 85 C is not run yet
+       (signoff/pending, digital_carry_off_time)
+   * - R15
+     - In power-down the detector's buffer input floats and, once it drifts to mid-supply, the
+       buffer draws crowbar current.
+     - medium
+     - The second inverter's output is clamped low while enable is low. The coupling node still
+       floats and keeps its charge.
+     - zcd_powerdown bench (row zcd_powerdown_current): every inner node started at mid-supply

@@ -36,8 +36,9 @@ These were met while the detector was designed alone, in its own run folder.
   which brings the sink side down to about 0.4 Gohm at full swing.
 - Kicks from the first inverter's output unbalanced the two pseudo-resistor sides by 10 to 20%.
   100 fF on each bias node fixed that, and a ten-copy branch keeps the source bias following.
-- Default gmin (1e-12 S) gave wrong operating points at pA currents. Benches that include the
-  detector set gmin to 1e-15.
+- Default gmin (1e-12 S) gave wrong operating points at pA currents in the detector's own
+  characterisation benches, which set gmin to 1e-15. The whole-circuit benches keep the default
+  (see below).
 
 ## Ring
 
@@ -81,4 +82,26 @@ the error control shorten the step on edges.
 output edge (at 1.25 us into the run at tt with abstol 1e-13, and again at 0.498 us with abstol
 1e-12 after the prescaler changed). Small changes of tolerance moved or removed the failure. In
 each case the solver had taken 3 to 4 ns steps up to the edge and then could not converge on the
-buffer's regeneration. A 2 ns step limit in the benches that include the detectors ran through.
+buffer's regeneration. A 2 ns step limit ran through at first, but the phase deck then failed the
+same way at 1.501 us at tt, after a 2 ns step had landed in the middle of a detector's output edge.
+The benches that include the detectors now limit the step to 0.5 ns, and the tdc benches, which
+failed at slow during the supply ramp with 20 ns steps, to 2 ns.
+
+**gmin in the whole-circuit benches.** With gmin at 1e-15 S the phase deck stopped at 2.501 us at
+tt with a time step of 2.5e-21, on the second gate's start. At the default 1e-12 S, gmin leaks
+about 0.6 pA from a coupling node against the tens of pA in its pseudo-resistor, which moves
+nothing in the few microseconds that a bench runs, so the whole-circuit benches use the default.
+
+**Unknown logic levels.** The first whole conversion at tt (52 minutes of CPU) gave garbage
+codes. The analog-to-digital bridges had a band between two thresholds in which their output is
+unknown, and a slow edge through that band reached the logic as two edges, so the wrap counter
+and the capture each saw extra clocks. The bridges now have a single threshold at half the
+supply. The co-simulation wrapper also runs at a 1 ps time scale, so that edges a few ps apart keep
+their order.
+
+**Sampler cost.** The first sampler had 46 devices (a StrongARM latch, an SR latch, a stop latch
+and a self-timed strobe), and ten of them were half of the converter's devices. Since the sample
+clock stays high until the next gate, the comparator needs no stop: once regenerated it draws no
+current. The sampler is now a 17-device StrongARM latch with a NAND set-reset latch. The lean sampler cut a 100 ns gate
+of the tdc alone from 536 s to 440 s of CPU at tt (speed study runs, default tolerances). Most of
+the time is still spent loading the devices' models (90% of it in a run with `rusage all`).
