@@ -72,8 +72,8 @@ Bpower power_on 0 v = max(v(power_logic), {vdd} * max(0, 1 - time / {release}))
 + v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25)
 
 .control
-* 0.5 ns step limit: with 2 ns steps the solver stepped into a detector edge and failed
-tran 1n 2.25u 0 0.5n
+* 0.2 ns step limit: with longer steps the solver can step into a detector edge and fail
+tran 1n 2.25u 0 0.2n
 rusage time
 
 let half = v(vdd_in)[0] / 2

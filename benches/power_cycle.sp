@@ -63,8 +63,8 @@ Bpower power_on 0 v = max(v(power_logic), {vdd} * max(0, 1 - time / {release}))
 .save v(vdd_in) v(enable) v(code_valid) i(vdd) i(vdd_in)
 
 .control
-* 0.5 ns step limit: with 2 ns steps the solver stepped into a detector edge and failed
-tran 1n 6.8u 0 0.5n
+* 0.2 ns step limit: with longer steps the solver can step into a detector edge and fail
+tran 1n 6.8u 0 0.2n
 rusage time
 
 let half = v(vdd_in)[0] / 2

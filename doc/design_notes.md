@@ -84,8 +84,13 @@ output edge (at 1.25 us into the run at tt with abstol 1e-13, and again at 0.498
 each case the solver had taken 3 to 4 ns steps up to the edge and then could not converge on the
 buffer's regeneration. A 2 ns step limit ran through at first, but the phase deck then failed the
 same way at 1.501 us at tt, after a 2 ns step had landed in the middle of a detector's output edge.
-The benches that include the detectors now limit the step to 0.5 ns, and the tdc benches, which
-failed at slow during the supply ramp with 20 ns steps, to 2 ns.
+With 0.5 ns, the second mismatch sample of the convert deck still failed at 1.501 us, just as the
+first inverter's output crossed the coupling node's voltage, where the pseudo-resistors' drain to
+source voltage passes through zero. ngspice gave no trouble node, and neither more Newton
+iterations, a larger charge tolerance nor a tighter truncation tolerance helped, while a 0.2 ns
+step limit and first-order integration both ran through. The benches that include the detectors
+now limit the step to 0.2 ns, and the tdc benches, which failed at slow during the supply ramp
+with 20 ns steps, to 2 ns.
 
 **gmin in the whole-circuit benches.** With gmin at 1e-15 S the phase deck stopped at 2.501 us at
 tt with a time step of 2.5e-21, on the second gate's start. At the default 1e-12 S, gmin leaks
