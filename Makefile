@@ -30,6 +30,7 @@ test-logic: build/tests/readout_tb.vvp
 	vvp -n $<
 
 signoff: rtl
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl test-figures test-logic signoff

@@ -1,0 +1,132 @@
+prescaler with stage 0 caught mid-swing as the gate falls
+* written by tools/prescaler_decks.py; edit that script, not this deck
+.param half={vdd > 1.25 ? 192p : (vdd < 1.15 ? 357p : 250p)}
+.param hold=0.6
+Vdd vdd 0 {vdd}
+Vhalf half_node 0 {half}
+
+* ring stage 0, gate and clear
+Vgate gate_source 0 pwl({0.0000n+0.00*half} {0*vdd} {3.5400n+0.00*half} {0*vdd} {3.5800n+0.00*half} {1*vdd} {3.5850n+14.30*half} {1*vdd} {3.6250n+14.30*half} {0*vdd})
+Rgate gate_source gate 200
+Vreset reset_source 0 pwl({0.0000n+0.00*half} {1*vdd} {2.5000n+0.00*half} {1*vdd} {2.5400n+0.00*half} {0*vdd})
+Rreset reset_source reset 200
+Vstage stage_source 0 pwl({0.0000n+0.00*half} {0*vdd} {3.5800n+0.30*half} {0*vdd} {3.6300n+0.30*half} {1*vdd} {3.5800n+1.30*half} {1*vdd} {3.6300n+1.30*half} {0*vdd} {3.5800n+2.30*half} {0*vdd} {3.6300n+2.30*half} {1*vdd} {3.5800n+3.30*half} {1*vdd} {3.6300n+3.30*half} {0*vdd} {3.5800n+4.30*half} {0*vdd} {3.6300n+4.30*half} {1*vdd} {3.5800n+5.30*half} {1*vdd} {3.6300n+5.30*half} {0*vdd} {3.5800n+6.30*half} {0*vdd} {3.6300n+6.30*half} {1*vdd} {3.5800n+7.30*half} {1*vdd} {3.6300n+7.30*half} {0*vdd} {3.5800n+8.30*half} {0*vdd} {3.6300n+8.30*half} {1*vdd} {3.5800n+9.30*half} {1*vdd} {3.6300n+9.30*half} {0*vdd} {3.5800n+10.30*half} {0*vdd} {3.6300n+10.30*half} {1*vdd} {3.5800n+11.30*half} {1*vdd} {3.6300n+11.30*half} {0*vdd} {3.5800n+12.30*half} {0*vdd} {3.6300n+12.30*half} {1*vdd} {3.5800n+13.30*half} {1*vdd} {3.6300n+13.30*half} {0*vdd} {3.6050n+14.30*half} {hold})
+Estage stage_n_source 0 vol='v(vdd) - v(stage_source)'
+Rstage_p stage_source stage_p 500
+Rstage_n stage_n_source stage_n 500
+
+Xdut stage_p stage_n gate reset q0 q0_b q1 q1_b q2 q2_b level0 level0_b wrap vdd 0 prescaler
+
+* loads: samplers on level0 and the count, a logic flop clock on wrap
+Vclock clock 0 0
+Xsampler0 level0 level0_b clock out0 out0_b vdd 0 sampler
+Xsampler1 q0 q0_b clock out1 out1_b vdd 0 sampler
+Xsampler2 q1 q1_b clock out2 out2_b vdd 0 sampler
+Xsampler3 q2 q2_b clock out3 out3_b vdd 0 sampler
+XMwp wrap_load wrap vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwn wrap_load wrap 0 0 sg13_lv_nmos w=0.5u l=0.13u
+.save v(vdd) v(half_node) v(level0) v(level0_b) v(q0) v(q1) v(q2) v(q0_b) v(q1_b) v(q2_b)
+
+.control
+let stop = 0
+let fall = 0
+let sample = 0
+let late = 0
+let low = 0.2
+let high = 1.0
+let middle = 0
+let threshold = 0
+let errors = 0
+let worst_settle = 0
+let worst_level = 1
+let level = 0
+let offset = 0
+let settle = 0
+let stamp = 0
+let offsets = vector(4)
+let offsets[0] = 1e-3
+let offsets[1] = 1e-5
+let offsets[2] = -1e-5
+let offsets[3] = -1e-3
+let k = 0
+tran 1p 2p
+let stop = 10.1250e-9 + 14.30 * v(half_node)[0]
+let fall = 3.6050e-9 + 14.30 * v(half_node)[0]
+let sample = fall + 2.6e-9
+let late = fall + 6.0e-9
+
+* stage 0 level at which level0 ends high, however late
+repeat 18
+  let middle = (low + high) / 2
+  alterparam hold = $&middle
+  reset
+  tran 5p $&stop 0 10p
+  meas tran final find v(level0) at=$&late
+  if final gt v(vdd)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let threshold = (low + high) / 2
+echo threshold_v = $&threshold
+
+* either side of it: level0 settled and the count agreeing with it before the sample clock
+repeat 4
+  let offset = offsets[k]
+  let level = threshold + offset
+  alterparam hold = $&level
+  reset
+  tran 5p $&stop 0 10p
+  let half = v(vdd)[0] / 2
+  let count = (v(q0) gt half) + 2 * (v(q1) gt half) + 4 * (v(q2) gt half)
+  let count_b = (v(q0_b) lt half) + 2 * (v(q1_b) lt half) + 4 * (v(q2_b) lt half)
+  meas tran level_at_sample find v(level0) at=$&sample
+  meas tran level_b_at_sample find v(level0_b) at=$&sample
+  meas tran count_at_sample find count at=$&sample
+  meas tran count_b_at_sample find count_b at=$&sample
+  let swing = abs(level_at_sample - level_b_at_sample) / v(vdd)[0]
+  if swing lt worst_level
+    let worst_level = swing
+  end
+  let expected = 7
+  if level_at_sample gt half
+    let expected = 0
+  end
+  if swing lt 0.9
+    let errors = errors + 1
+  end
+  if count_at_sample ne expected
+    let errors = errors + 1
+  end
+  if count_b_at_sample ne expected
+    let errors = errors + 1
+  end
+  * last crossing of any output after the fall
+  let settle = 0
+  foreach node level0 level0_b q0 q0_b q1 q1_b q2 q2_b
+    meas tran top_$node max v($node) from=$&fall
+    meas tran bottom_$node min v($node) from=$&fall
+    if top_$node gt half
+      if bottom_$node lt half
+        meas tran last_$node when v($node)=$&half cross=last from=$&fall
+        let stamp = last_$node - fall
+        if stamp gt settle
+          let settle = stamp
+        end
+      end
+    end
+  end
+  let settle_ns = settle * 1e9
+  if settle gt worst_settle
+    let worst_settle = settle
+  end
+  echo case $&offset level0_swing $&swing count $&count_at_sample count_b $&count_b_at_sample settle_ns $&settle_ns
+  let k = k + 1
+end
+let worst_settle_ns = worst_settle * 1e9
+echo midswing_errors = $&errors
+echo midswing_settle_ns = $&worst_settle_ns
+echo midswing_level0_swing = $&worst_level
+.endc
+.end

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Writes benches/prescaler_midswing.sp, the prescaler with stage 0 caught mid-swing as the gate falls.
+
+Stage 0 is modelled as a ring that advances only while the gate is high and keeps its
+level while the gate is low. Times are kept as A + B*half, so one deck serves every
+corner at the ring's own half period.
+"""
+from pathlib import Path
+
+EDGE = 0.05   # ns, ring output edge
+GAP = 3.0     # ns, gate low between gates
+SAMPLE = 2.6  # ns, earliest sample clock after the gate falls (fast corner)
+LATE = 6.0    # ns, where the settled level0 is read
+HERE = Path(__file__).resolve().parent.parent / "benches"
+
+
+class Stimulus:
+    def __init__(self):
+        self.a, self.b = 1.0, 0.0
+        self.gate, self.reset, self.stage = [(0, 0, 0)], [(0, 0, 1)], [(0, 0, 0)]
+        self.level = self.count = self.wraps = 0
+        self.events = []
+
+    def wait(self, ns=0.0, halves=0.0):
+        self.a += ns
+        self.b += halves
+
+    def mark(self, trace, value):
+        trace.append((self.a, self.b, value))
+
+    def ramp(self, trace, value, ns=0.04):
+        self.mark(trace, 1 - value)
+        self.wait(ns=ns)
+        self.mark(trace, value)
+
+    def run_gate(self, edges, tail_ns=0.02):
+        """Gate high for `edges` stage-0 edges; it falls tail_ns after the last edge ends."""
+        self.ramp(self.gate, 1)
+        self.wait(halves=0.3)
+        for number in range(edges):
+            if number:
+                self.wait(ns=-EDGE, halves=1.0)
+            self.mark(self.stage, self.level)
+            self.wait(ns=EDGE)
+            self.level ^= 1
+            self.mark(self.stage, self.level)
+            if self.level:
+                self.count += 1
+                if self.count % 8 == 0:
+                    self.wraps += 1
+        self.wait(ns=tail_ns)
+        self.ramp(self.gate, 0)
+        fall = (self.a - 0.02, self.b)
+        self.events.append(dict(kind="gate", fall=fall, count=self.count % 8,
+                                level=self.level, wraps=self.wraps))
+        # a stray stage 0 pulse once the window has closed, which the latch must ignore
+        self.wait(ns=0.2)
+        self.ramp(self.stage, 1 - self.level, EDGE)
+        self.wait(ns=0.3)
+        self.ramp(self.stage, self.level, EDGE)
+        self.wait(ns=GAP - 0.6)
+
+    def pulse_reset(self, length=1.5):
+        self.ramp(self.reset, 1)
+        start = (self.a - 0.02, self.b)
+        # the ring is cleared with the count
+        if self.level:
+            self.ramp(self.stage, 0, EDGE)
+        self.level = self.count = 0
+        self.wait(ns=length)
+        self.ramp(self.reset, 0)
+        self.events.append(dict(kind="reset", start=start, release=(self.a - 0.02, self.b),
+                                wraps=self.wraps))
+        self.wait(ns=2.0)
+
+
+def pwl(trace):
+    return "pwl(" + " ".join(f"{{{a:.4f}n+{b:.2f}*half}} {{{v}*vdd}}" for a, b, v in trace) + ")"
+
+
+def write_midswing():
+    """Seven counts, then stage 0 frozen part-way through the next rising edge as the gate falls."""
+    stim = Stimulus()
+    stim.wait(ns=1.5)
+    stim.ramp(stim.reset, 0)
+    stim.wait(ns=1.0)
+    stim.ramp(stim.gate, 1)
+    stim.wait(halves=0.3)
+    for number in range(14):
+        if number:
+            stim.wait(ns=-EDGE, halves=1.0)
+        stim.mark(stim.stage, stim.level)
+        stim.wait(ns=EDGE)
+        stim.level ^= 1
+        stim.mark(stim.stage, stim.level)
+    stim.wait(ns=-EDGE, halves=1.0)
+    points = pwl(stim.stage)[:-1]
+    start = (stim.a, stim.b)
+    stim.wait(ns=EDGE / 2)
+    points += f" {{{stim.a:.4f}n+{stim.b:.2f}*half}} {{hold}})"
+    stim.wait(ns=-0.02)
+    stim.ramp(stim.gate, 0)
+    fall = (stim.a - 0.02, stim.b)
+    end = (stim.a + LATE + 0.5, stim.b)
+    text = f"""prescaler with stage 0 caught mid-swing as the gate falls
+* written by tools/prescaler_decks.py; edit that script, not this deck
+.param half={{vdd > 1.25 ? 192p : (vdd < 1.15 ? 357p : 250p)}}
+.param hold=0.6
+Vdd vdd 0 {{vdd}}
+Vhalf half_node 0 {{half}}
+
+* ring stage 0, gate and clear
+Vgate gate_source 0 {pwl(stim.gate)}
+Rgate gate_source gate 200
+Vreset reset_source 0 {pwl(stim.reset)}
+Rreset reset_source reset 200
+Vstage stage_source 0 {points}
+Estage stage_n_source 0 vol='v(vdd) - v(stage_source)'
+Rstage_p stage_source stage_p 500
+Rstage_n stage_n_source stage_n 500
+
+Xdut stage_p stage_n gate reset q0 q0_b q1 q1_b q2 q2_b level0 level0_b wrap vdd 0 prescaler
+
+* loads: samplers on level0 and the count, a logic flop clock on wrap
+Vclock clock 0 0
+Xsampler0 level0 level0_b clock out0 out0_b vdd 0 sampler
+Xsampler1 q0 q0_b clock out1 out1_b vdd 0 sampler
+Xsampler2 q1 q1_b clock out2 out2_b vdd 0 sampler
+Xsampler3 q2 q2_b clock out3 out3_b vdd 0 sampler
+XMwp wrap_load wrap vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwn wrap_load wrap 0 0 sg13_lv_nmos w=0.5u l=0.13u
+.save v(vdd) v(half_node) v(level0) v(level0_b) v(q0) v(q1) v(q2) v(q0_b) v(q1_b) v(q2_b)
+
+.control
+let stop = 0
+let fall = 0
+let sample = 0
+let late = 0
+let low = 0.2
+let high = 1.0
+let middle = 0
+let threshold = 0
+let errors = 0
+let worst_settle = 0
+let worst_level = 1
+let level = 0
+let offset = 0
+let settle = 0
+let stamp = 0
+let offsets = vector(4)
+let offsets[0] = 1e-3
+let offsets[1] = 1e-5
+let offsets[2] = -1e-5
+let offsets[3] = -1e-3
+let k = 0
+tran 1p 2p
+let stop = {end[0]:.4f}e-9 + {end[1]:.2f} * v(half_node)[0]
+let fall = {fall[0]:.4f}e-9 + {fall[1]:.2f} * v(half_node)[0]
+let sample = fall + {SAMPLE}e-9
+let late = fall + {LATE}e-9
+
+* stage 0 level at which level0 ends high, however late
+repeat 18
+  let middle = (low + high) / 2
+  alterparam hold = $&middle
+  reset
+  tran 5p $&stop 0 10p
+  meas tran final find v(level0) at=$&late
+  if final gt v(vdd)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let threshold = (low + high) / 2
+echo threshold_v = $&threshold
+
+* either side of it: level0 settled and the count agreeing with it before the sample clock
+repeat 4
+  let offset = offsets[k]
+  let level = threshold + offset
+  alterparam hold = $&level
+  reset
+  tran 5p $&stop 0 10p
+  let half = v(vdd)[0] / 2
+  let count = (v(q0) gt half) + 2 * (v(q1) gt half) + 4 * (v(q2) gt half)
+  let count_b = (v(q0_b) lt half) + 2 * (v(q1_b) lt half) + 4 * (v(q2_b) lt half)
+  meas tran level_at_sample find v(level0) at=$&sample
+  meas tran level_b_at_sample find v(level0_b) at=$&sample
+  meas tran count_at_sample find count at=$&sample
+  meas tran count_b_at_sample find count_b at=$&sample
+  let swing = abs(level_at_sample - level_b_at_sample) / v(vdd)[0]
+  if swing lt worst_level
+    let worst_level = swing
+  end
+  let expected = 7
+  if level_at_sample gt half
+    let expected = 0
+  end
+  if swing lt 0.9
+    let errors = errors + 1
+  end
+  if count_at_sample ne expected
+    let errors = errors + 1
+  end
+  if count_b_at_sample ne expected
+    let errors = errors + 1
+  end
+  * last crossing of any output after the fall
+  let settle = 0
+  foreach node level0 level0_b q0 q0_b q1 q1_b q2 q2_b
+    meas tran top_$node max v($node) from=$&fall
+    meas tran bottom_$node min v($node) from=$&fall
+    if top_$node gt half
+      if bottom_$node lt half
+        meas tran last_$node when v($node)=$&half cross=last from=$&fall
+        let stamp = last_$node - fall
+        if stamp gt settle
+          let settle = stamp
+        end
+      end
+    end
+  end
+  let settle_ns = settle * 1e9
+  if settle gt worst_settle
+    let worst_settle = settle
+  end
+  echo case $&offset level0_swing $&swing count $&count_at_sample count_b $&count_b_at_sample settle_ns $&settle_ns
+  let k = k + 1
+end
+let worst_settle_ns = worst_settle * 1e9
+echo midswing_errors = $&errors
+echo midswing_settle_ns = $&worst_settle_ns
+echo midswing_level0_swing = $&worst_level
+.endc
+.end
+"""
+    (HERE / "prescaler_midswing.sp").write_text(text)
+
+
+write_midswing()

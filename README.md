@@ -54,4 +54,11 @@ one conversion at the typical corner, which prints the code and the phase that i
 
 ## Simulation cost
 
-SIM_COST
+Every MOS device of the kit is a PSP model loaded through OSDI, and loading the models takes about
+90% of a transient run (the 100 ns gate of the tdc alone at tt, in the speed study behind the
+design notes: 220 s of 244 s). The time that matters is the time the ring runs, because a running
+ring sets a step of a few ps. The first whole-circuit run (convert at tt, before the sampler was
+made lean) took 2638 s of CPU for 350 ns of running ring, 7.5 s per ns of ring against the 0.45 s
+that the plan had assumed. The tdc alone now takes about 4.4 s per ns of ring at tt.
+
+CPU_TABLE
