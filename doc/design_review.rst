@@ -100,8 +100,9 @@ signoff/pending.
      - A stage 0 latch in the prescaler closes shortly after the gate's fall and feeds both the
        toggle flops and sampler 0 (level0), so both read one decision, and the sample clock now
        waits 2.7 to 3.3 ns for it. Still open: with stage 0 within 10 uV of the latch's threshold,
-       level0 flips 3.8 ns after the gate's fall at slow, and at fast a runt on level0 clocks the
-       count while level0 settles low. The latch needs a faster hold stage.
+       level0 flips 3.8 ns after the gate's fall at slow, and at fast a stage 10 uV below the
+       threshold leaves level0 low while the count has wrapped to 0. The latch needs a faster
+       hold stage.
      - prescaler_midswing bench (row prescaler_midswing, in signoff/pending)
    * - R13
      - At 5 kHz the detector's high-pass shift depends on amplitude through the inverter's
