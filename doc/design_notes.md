@@ -110,3 +110,10 @@ clock stays high until the next gate, the comparator needs no stop: once regener
 current. The sampler is now a 17-device StrongARM latch with a NAND set-reset latch. The lean sampler cut a 100 ns gate
 of the tdc alone from 536 s to 440 s of CPU at tt (speed study runs, default tolerances). Most of
 the time is still spent loading the devices' models (90% of it in a run with `rusage all`).
+
+**Sampler input range.** In its unit benches the 17-device sampler did not decide 10 mV with both
+inputs near vss (the NMOS pair is off there), and near vdd it could repeat its last decision. A
+version with an NMOS and a PMOS comparator behind one latch worked everywhere, at 40 devices and
+twice the input capacitance. We keep the lean sampler, because its inputs never sit together at a
+rail: every stage node pair and every prescaler output pair is complementary, so a settled pair is
+about a full swing apart and a pair caught in transition crosses near mid-supply.
