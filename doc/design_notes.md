@@ -116,4 +116,5 @@ inputs near vss (the NMOS pair is off there), and near vdd it could repeat its l
 version with an NMOS and a PMOS comparator behind one latch worked everywhere, at 40 devices and
 twice the input capacitance. We keep the lean sampler, because its inputs never sit together at a
 rail: every stage node pair and every prescaler output pair is complementary, so a settled pair is
-about a full swing apart and a pair caught in transition crosses near mid-supply.
+about a full swing apart, and a pair caught in transition moves in opposite directions about
+mid-supply. The sampler was not run alone over its input range after this choice.
