@@ -23,7 +23,8 @@ signoff/pending.
      - Budget the kick as charge, under 0.05 LSB of time per start. A dummy starved branch switched
        by gate_b keeps the bias load constant.
      - carry and hold print the charge per start (rows bias_kick_vbn, bias_kick_vbp), and
-       residue_carry
+       residue_carry. Both kick rows miss by far (2.7 and 16.8 LSB at tt) and stand in
+       signoff/pending
    * - R2
      - A cumulative code 14 (8K + P) + F wraps at 14 x 2^28, so a read across a counter wrap is
        536,870,912 LSB too large.
@@ -43,13 +44,17 @@ signoff/pending.
      - high
      - One gate per case from held coupling nodes, a 100 ns test window, short faults, and a
        budget measured from the first whole-circuit run.
-     - CPU time of every bench in the README
+     - Still open. Measured in the whole run of commit ce9532e: about 8 s of CPU per ns of
+       running ring at tt in the whole-circuit benches, against the 0.45 s assumed, and a whole
+       run projected at about 2,000 core-minutes. The CPU time of every bench is in the README
+       (signoff/pending, sim_cost)
    * - R5
      - Per-gate errors and hold drift summed over a row's extra gates exceeded residue_carry and
        hold_leakage.
      - high
      - 0.2 LSB per gate in all and 0.25 LSB/us of hold drift at fast and 85 C.
-     - carry and hold benches
+     - carry and hold benches. residue_carry misses (4, 2 and 7 LSB at tt, slow and fast), so
+       the phase detector still needs its stop trimmed (signoff/pending)
    * - R6
      - In digital carry a clear timed by the 20 MHz clock ate the next gate, and clearing the
        prescaler could advance the counter.

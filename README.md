@@ -34,7 +34,42 @@ delay, about 38 ps at the typical corner.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic netlists (no layout is extracted yet). The run that made them
+is named in the last column:
+
+- **W**: the whole `signoff run signoff/huaro.toml` on a clean clone of commit ce9532e, started on
+  2026-12-20 at 23:00. It had not finished when these figures were taken, so the rows marked
+  "not finished" have no figure from it yet.
+- **B**: `signoff sim signoff/huaro.toml BENCH --corner C --samples 0` on the same circuits.
+- **U**: the prescaler's own bench (tools/prescaler_decks.py), through `signoff sim`, same circuits.
+
+| Row | Limit | tt | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 2 deg | 0.044 | | | met | W |
+| conversion | at most 2 deg | 0.044 | 0.059 | 0.023 | met | W |
+| conversion_mismatch | at most 2 deg, 5 samples at tt | worst 0.333 | | | met | W |
+| phase_error | at most 0.5 deg | 0.008 | 0.000 | not finished | met at tt and slow | W |
+| test_gain | at most 1 % | 0.029 | 0.037 | not finished | met at tt and slow | W |
+| lsb | at most 60 ps | 34.6 | 54.3 | not finished | met at tt and slow | W |
+| duty_shift | under 2 LSB | 1 | 1 | not finished | met at tt and slow | W |
+| residue_carry | at most 3 LSB | 4 | 2 | 7 | not met at tt | W |
+| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | 3, 4 and 3 in samples 1 to 3, samples 4 and 5 not finished | | | not met | W |
+| hold_leakage | at most 2 LSB, fast only | | | not finished | open | W |
+| enable_time | under 5 us | not finished | not finished | not finished | open | W |
+| active_power | at most 600 uW, tt only | not finished | | | open | W |
+| powerdown_current (stretch) | under 2 uA, tt only | not finished | | | open | W |
+| zcd_stability | at least 60 deg | 95.9 | 92.7 | 97.9 | met | B |
+| zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | B |
+| blank_skip (own) | at most 0 gates | 0 | 0 | 0 | met | B |
+| blank_gates (own) | at least 2 gates | 3 | 1 | 3 | not met at slow | B |
+| bias_kick_vbn (own) | at most 0.05 LSB | 2.74 | 2.59 | 1.67 | not met | W |
+| bias_kick_vbp (own) | at most 0.05 LSB | 16.8 | 13.0 | 10.6 | not met | W |
+| zcd_powerdown_current (own) | at most 100 nA | 0.57 | 0.015 | 37.2 | met | B |
+| prescaler_midswing (own) | 0 errors | 0 | 1 | 2 | not met | U |
+
+The model, logic and flow rows (model_agreement, model_linearity, snr_slope, logic_bench,
+logic_reset, flow_routing, flow_setup, flow_hold, flow_derate) have no bench yet and stand in
+signoff/pending, as does every unmet row above with its reason.
 
 ## Sign-off and tests
 
@@ -61,4 +96,23 @@ ring sets a step of a few ps. The first whole-circuit run (convert at tt, before
 made lean) took 2638 s of CPU for 350 ns of running ring, 7.5 s per ns of ring against the 0.45 s
 that the plan had assumed. The tdc alone now takes about 4.4 s per ns of ring at tt.
 
-CPU_TABLE
+The table gives each bench's CPU time (ngspice's own analysis time) in the whole run W, where
+eight runs shared the machine's eight cores, and the `minutes` time-out that signoff/huaro.toml
+sets from it. Small benches were timed with `signoff sim` (run B).
+
+| Bench | Ring running (ns) | tt (s) | slow (s) | fast (s) | Runs in a whole run | minutes |
+|---|---|---|---|---|---|---|
+| convert | 350 | 3068 | 2137 | 3663 | 8 (5 mismatch samples, 2797 to 3071 s) | 120 |
+| phase | 850 | 7167 | 5063 | not finished | 3 | 240 |
+| duty | 1000 | 7120 | 4821 | not finished_CPU | 3 | 200 |
+| carry | 400 | 2918 | 2034 | 3830 | 8, and 3 more for the planted fault | 150 |
+| hold | 400 | | | not finished | 1 | 150 |
+| power_cycle | about 750 | not finished | not finished | not finished | 3 | 300 |
+| loop, startup, blank, zcd_powerdown, prescaler_midswing | none | under 200 each | | | 15 | 10 to 30 |
+
+A whole run is projected at about 2,000 core-minutes (about 4 hours on eight cores), ten times the
+200 core-minutes that the plan budgeted. The projection takes the measured runs above and, for
+hold, power_cycle and the runs still missing, their time of running ring at 8 to 10 s per ns. The
+budget is not met and stands in signoff/pending (sim_cost). Most of it is the locked mismatch
+samples (13 whole-circuit or tdc runs) and the ring time that the specification's own cases
+need.
