@@ -7,7 +7,7 @@ edge-triggered phase detector turns the two rising edges into one gate per perio
 runs a 7-stage pseudo-differential ring oscillator that holds its state between gates. A TSPC
 prescaler counts ring periods, ten StrongARM samplers read the ring and the prescaler when a gate
 ends, and SystemVerilog logic counts prescaler wraps and assembles the code. One LSB is one stage
-delay, about 38 ps at the typical corner.
+delay, 34.6 ps at the typical corner (phase bench, whole run of ce9532e).
 
 ## Block diagram
 
