@@ -8,7 +8,6 @@ corner at the ring's own half period.
 from pathlib import Path
 
 EDGE = 0.05   # ns, ring output edge
-GAP = 3.0     # ns, gate low between gates
 SAMPLE = 2.6  # ns, earliest sample clock after the gate falls (fast corner)
 LATE = 6.0    # ns, where the settled level0 is read
 HERE = Path(__file__).resolve().parent.parent / "benches"
@@ -18,8 +17,7 @@ class Stimulus:
     def __init__(self):
         self.a, self.b = 1.0, 0.0
         self.gate, self.reset, self.stage = [(0, 0, 0)], [(0, 0, 1)], [(0, 0, 0)]
-        self.level = self.count = self.wraps = 0
-        self.events = []
+        self.level = 0
 
     def wait(self, ns=0.0, halves=0.0):
         self.a += ns
@@ -33,8 +31,8 @@ class Stimulus:
         self.wait(ns=ns)
         self.mark(trace, value)
 
-    def run_gate(self, edges, tail_ns=0.02):
-        """Gate high for `edges` stage-0 edges; it falls tail_ns after the last edge ends."""
+    def run_edges(self, edges):
+        """Gate up, then `edges` stage-0 edges half a ring period apart."""
         self.ramp(self.gate, 1)
         self.wait(halves=0.3)
         for number in range(edges):
@@ -44,34 +42,6 @@ class Stimulus:
             self.wait(ns=EDGE)
             self.level ^= 1
             self.mark(self.stage, self.level)
-            if self.level:
-                self.count += 1
-                if self.count % 8 == 0:
-                    self.wraps += 1
-        self.wait(ns=tail_ns)
-        self.ramp(self.gate, 0)
-        fall = (self.a - 0.02, self.b)
-        self.events.append(dict(kind="gate", fall=fall, count=self.count % 8,
-                                level=self.level, wraps=self.wraps))
-        # a stray stage 0 pulse once the window has closed, which the latch must ignore
-        self.wait(ns=0.2)
-        self.ramp(self.stage, 1 - self.level, EDGE)
-        self.wait(ns=0.3)
-        self.ramp(self.stage, self.level, EDGE)
-        self.wait(ns=GAP - 0.6)
-
-    def pulse_reset(self, length=1.5):
-        self.ramp(self.reset, 1)
-        start = (self.a - 0.02, self.b)
-        # the ring is cleared with the count
-        if self.level:
-            self.ramp(self.stage, 0, EDGE)
-        self.level = self.count = 0
-        self.wait(ns=length)
-        self.ramp(self.reset, 0)
-        self.events.append(dict(kind="reset", start=start, release=(self.a - 0.02, self.b),
-                                wraps=self.wraps))
-        self.wait(ns=2.0)
 
 
 def pwl(trace):
@@ -84,15 +54,7 @@ def write_midswing():
     stim.wait(ns=1.5)
     stim.ramp(stim.reset, 0)
     stim.wait(ns=1.0)
-    stim.ramp(stim.gate, 1)
-    stim.wait(halves=0.3)
-    for number in range(14):
-        if number:
-            stim.wait(ns=-EDGE, halves=1.0)
-        stim.mark(stim.stage, stim.level)
-        stim.wait(ns=EDGE)
-        stim.level ^= 1
-        stim.mark(stim.stage, stim.level)
+    stim.run_edges(14)
     stim.wait(ns=-EDGE, halves=1.0)
     points = pwl(stim.stage)[:-1]
     start = (stim.a, stim.b)

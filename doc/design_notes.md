@@ -118,3 +118,21 @@ twice the input capacitance. We keep the lean sampler, because its inputs never 
 rail: every stage node pair and every prescaler output pair is complementary, so a settled pair is
 about a full swing apart, and a pair caught in transition moves in opposite directions about
 mid-supply. The sampler was not run alone over its input range after this choice.
+
+## Prescaler and sample clock
+
+**A count edge from the clear.** Clearing a toggle flop that held 1 raised its carry, which clocked
+the next bit while that bit was being cleared (q2 rose by up to 176 mV at fast in the prescaler's
+own reset bench). Each flop's state pull-down now has a series device on reset_b, and the reset_b
+inverter is wide enough to fall sharply, so no bit can toggle during a clear.
+
+**Sampling before the prescaler settles.** With the sample clock 0.7 ns after the gate's fall, the
+ripple from 7 to 0 was still running at slow (last edge 0.9 ns), and a stage 0 caught mid-swing
+left level0 moving until 2.5 ns. The sample clock now has eight long-channel stages (2.8 ns at tt,
+3.3 ns at slow, 2.7 ns at fast, blank bench). The mid-swing case is still open: with stage 0 within
+10 uV of the latch's threshold, level0 flips at 3.8 ns at slow, and at fast the count wraps while
+level0 settles low (prescaler_midswing bench with a 2.6 ns read).
+
+**Gates that read long.** In the whole run of ce9532e five 14.4 deg gates read 4, 2 and 7 LSB more
+than one 72 deg gate at tt, slow and fast. Each gate start and stop together add 1 to 2 LSB, so
+the phase detector's stop path must be trimmed against its start path. Not fixed yet.
