@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/huaro_sequencer.sv rtl/huaro_readout.sv rtl/huaro_logic.sv
 COSIM := build/rtl/huaro_cosim.vvp
 
-.PHONY: all rtl convert test test-figures test-logic signoff clean
+.PHONY: all rtl convert test test-figures test-logic signoff full clean
 
 all: convert
 
@@ -34,6 +34,10 @@ signoff: rtl
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl test-figures test-logic signoff
+
+# every transistor bench at every corner and sample, about four hours on eight cores
+full: rtl
+	$(SIGNOFF) run full/huaro.toml --out build/signoff/full
 
 clean:
 	rm -rf build spec
