@@ -47,14 +47,18 @@ signoff/pending.
      - Still open. Measured in the whole run of commit ce9532e: about 8 s of CPU per ns of
        running ring at tt in the whole-circuit benches, against the 0.45 s assumed, and a whole
        run projected at about 2,000 core-minutes. The CPU time of every bench is in the README
-       (signoff/pending, sim_cost)
+       (signoff/pending, sim_cost). Since a run of every bench does not fit CI's two hours on
+       eight cores, CI runs the convert bench (eight runs with the mismatch samples) and the
+       short benches, and phase, power_cycle, duty, carry and hold run in ``make full``
    * - R5
      - Per-gate errors and hold drift summed over a row's extra gates exceeded residue_carry and
        hold_leakage.
      - high
      - 0.2 LSB per gate in all and 0.25 LSB/us of hold drift at fast and 85 C.
-     - carry and hold benches. residue_carry misses (4, 2 and 7 LSB at tt, slow and fast), so
-       the phase detector still needs its stop trimmed (signoff/pending)
+     - carry and hold benches, in ``make full``, and the gate_error bench in CI. residue_carry
+       missed (4, 2 and 7 LSB at tt, slow and fast) until the phase detector's start was trimmed
+       against its stop. gate_error now reads 0 to 2 LSB, and carry has not been rerun
+       (signoff/pending)
    * - R6
      - In digital carry a clear timed by the 20 MHz clock ate the next gate, and clearing the
        prescaler could advance the counter.

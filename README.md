@@ -87,6 +87,15 @@ and the read-out test in tests/logic/readout_tb.sv) and then `signoff run` on ea
 in signoff/. `.ci/run` installs what the build needs and calls it. `make` alone runs the main job:
 one conversion at the typical corner, which prints the code and the phase that it reads.
 
+CI runs signoff/huaro.toml, which holds the convert bench and the short benches
+(config/common.toml). A run of every transistor bench takes about four hours on eight cores, twice
+CI's time, so the phase, power_cycle, duty, carry and hold benches (config/corners.toml) run in
+
+    make full
+
+which runs full/huaro.toml, with the same limits, into build/signoff/full. Their rows stand in
+signoff/pending with the figures of the last such run, so CI shows them as open, never as met.
+
 ## Simulation cost
 
 Every MOS device of the kit is a PSP model loaded through OSDI, and loading the models takes about

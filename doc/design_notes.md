@@ -134,5 +134,44 @@ left level0 moving until 2.5 ns. The sample clock now has eight long-channel sta
 level0 settles low (prescaler_midswing bench with a 2.6 ns read).
 
 **Gates that read long.** In the whole run of ce9532e five 14.4 deg gates read 4, 2 and 7 LSB more
-than one 72 deg gate at tt, slow and fast. Each gate start and stop together add 1 to 2 LSB, so
-the phase detector's stop path must be trimmed against its start path. Not fixed yet.
+than one 72 deg gate at tt, slow and fast. The gate_error bench repeats the case on 4 ns gates
+200 ns apart and costs a tenth of the time. It read 4 LSB at tt and 6 at fast, and showed the
+cause: the gate rose 444 ps after sig and fell 502 ps after ref at tt, so the stop path was 58 ps
+slower than the start path (the always-on transmission gate in the stop path more than made up
+for the start path's extra stage). We tried three trims on that bench, at tt first:
+
+| Trim | tt | slow | fast |
+|---|---|---|---|
+| none | 4 LSB, stop 58 ps late | | 6 LSB, 45 ps |
+| sig_q pull-up 0.6u instead of 1.2u | 0 LSB, 24 ps | -1 LSB, 31 ps | 2 LSB, 22 ps |
+| stop transmission gate removed | -1 LSB, 18 ps | | 1 LSB, 16 ps |
+| window NAND's NMOS 0.9u instead of 1.5u | stopped by a collapsed time step | | |
+
+The half-width pull-up on sig_q is kept, because it is one device and leaves the stop path and
+the fault patch as they were. Note that the code balances with the stop still about 20 ps later
+than the start at the gate's mid-swing, so the trim is set on the ring's reading, not on the
+detector's delays. The carry bench has not been run since the trim.
+
+## Simulation cost and CI
+
+**A whole run longer than CI.** The plan assumed 0.45 s of CPU per ns of running ring. The whole
+circuit takes about 7 s at tt, so a run of every transistor bench needs about 2,000 core-minutes,
+and the phase bench alone about two hours at tt. CI stopped at its two-hour limit with that run
+unfinished. A profile of 40 ns of running ring in the carry deck at tt (perf, 305 s) shows where
+the time goes: each Newton iteration loads the converter's 420 or so PSP devices in about 6.5 ms,
+75% of it inside the model's own evaluation, and a running ring needs about 180 accepted steps
+per ns with 27% of the steps rejected and 4.7 iterations for each accepted one.
+
+Looser tolerances were tried on the same 40 ns gate, whose code is 1158 with the defaults.
+reltol = 2e-3 and 5e-3 cut the iterations by 18% and 38% but read 1151 and 1139, because the
+simulated ring frequency moves by 0.6% and 1.6%. Trapezoidal integration read 1161 for the same
+work, and a larger vntol and abstol changed nothing. We keep ngspice's defaults with gear
+integration, because a shift of 0.6 to 1.6% in the ring frequency is too close to the 1% of the
+test-gain row to be ignored.
+
+CI now runs the convert bench (three corners and five mismatch samples, about an hour on eight
+cores) and the short benches, and `make full` runs the rest. The rows of phase, power_cycle, duty,
+carry and hold stand in signoff/pending until the simulation cost comes down. The cost is the
+device count times the ring's activity, so the way down is fewer devices in the blocks that sit
+on the running ring's time steps (samplers, prescaler, phase detector) and fewer runs, not the
+simulator's tolerances.
