@@ -34,42 +34,48 @@ delay, 34.6 ps at the typical corner (phase bench, whole run of ce9532e).
 
 ## Results
 
-Figures come from the schematic netlists (no layout is extracted yet). The run that made them
-is named in the last column:
+Figures come from the schematic netlists (no layout is extracted yet). The last columns name the
+run that made each figure and say whether CI judges the row:
 
-- **W**: the whole `signoff run signoff/huaro.toml` on a clean clone of commit ce9532e, started on
-  2026-12-20 at 23:00. It had not finished when these figures were taken, so the rows marked
-  "not finished" have no figure from it yet.
-- **B**: `signoff sim signoff/huaro.toml BENCH --corner C --samples 0` on the same circuits.
-- **U**: the prescaler's own bench (tools/prescaler_decks.py), through `signoff sim`, same circuits.
+- **C**: `.ci/run` on a clean clone of commit 0d67557, whose circuits, benches and configuration
+  are those described here, on 2026-12-21. Its `signoff run
+  signoff/huaro.toml` ran convert, gate_error, loop, startup, zcd_powerdown, prescaler_midswing,
+  blank and the planted fault, and ended SIGNOFF OPEN.
+- **T**: `signoff sim full/huaro.toml carry` on commit 0d67557.
+- **L**: `signoff sim` of power_cycle (tt, slow, fast), hold (fast) and phase (fast) on commit
+  3bd1775, whose circuits are those of ce9532e, before the phase detector's start was trimmed.
+- **W**: the whole `signoff run` of every bench on a clean clone of commit ce9532e, also before
+  the trim. It was stopped before it finished.
 
-| Row | Limit | tt | slow | fast | Status | Run |
-|---|---|---|---|---|---|---|
-| conversion_typical | at most 2 deg | 0.044 | | | met | W |
-| conversion | at most 2 deg | 0.044 | 0.059 | 0.023 | met | W |
-| conversion_mismatch | at most 2 deg, 5 samples at tt | worst 0.333 | | | met | W |
-| phase_error | at most 0.5 deg | 0.008 | 0.000 | not finished | met at tt and slow | W |
-| test_gain | at most 1 % | 0.029 | 0.037 | not finished | met at tt and slow | W |
-| lsb | at most 60 ps | 34.6 | 54.3 | not finished | met at tt and slow | W |
-| duty_shift | under 2 LSB | 1 | 1 | not finished | met at tt and slow | W |
-| residue_carry | at most 3 LSB | 4 | 2 | 7 | not met at tt | W |
-| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | 3, 4 and 3 in samples 1 to 3, samples 4 and 5 not finished | | | not met | W |
-| hold_leakage | at most 2 LSB, fast only | | | not finished | open | W |
-| enable_time | under 5 us | not finished | not finished | not finished | open | W |
-| active_power | at most 600 uW, tt only | not finished | | | open | W |
-| powerdown_current (stretch) | under 2 uA, tt only | not finished | | | open | W |
-| zcd_stability | at least 60 deg | 95.9 | 92.7 | 97.9 | met | B |
-| zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | B |
-| blank_skip (own) | at most 0 gates | 0 | 0 | 0 | met | B |
-| blank_gates (own) | at least 2 gates | 3 | 1 | 3 | not met at slow | B |
-| bias_kick_vbn (own) | at most 0.05 LSB | 2.74 | 2.59 | 1.67 | not met | W |
-| bias_kick_vbp (own) | at most 0.05 LSB | 16.8 | 13.0 | 10.6 | not met | W |
-| zcd_powerdown_current (own) | at most 100 nA | 0.57 | 0.015 | 37.2 | met | B |
-| prescaler_midswing (own) | 0 errors | 0 | 1 | 2 | not met | U |
+| Row | Limit | tt | slow | fast | Status | Run | In CI |
+|---|---|---|---|---|---|---|---|
+| conversion_typical | at most 2 deg | 0.031 | | | met | C | yes |
+| conversion | at most 2 deg | 0.031 | 0.039 | 0.014 | met | C | yes |
+| conversion_mismatch | at most 2 deg, 5 samples at tt | 0.199, 0.321, 0.087, 0.259, 0.063 | | | met | C | yes |
+| phase_error | at most 0.5 deg | 0.008 | 0.000 | 0.006 | met before the trim | W, L | no |
+| test_gain | at most 1 % | 0.029 | 0.037 | 0.065 | met before the trim | W, L | no |
+| lsb | at most 60 ps | 34.6 | 54.3 | 25.1 | met before the trim | W, L | no |
+| duty_shift | under 2 LSB | 1 | 1 | not run | met at tt and slow before the trim | W | no |
+| residue_carry | at most 3 LSB | 0 | 2 before the trim | 7 before the trim | met at tt since the trim, slow and fast not rerun | T, W | no |
+| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | before the trim 3, 4 and 3 in samples 1 to 3 | | | open, not rerun since the trim | W | no |
+| hold_leakage | at most 2 LSB, fast only | | | 1 | met before the trim | L | no |
+| enable_time | under 5 us | 2.06 | 2.06 | 2.06 | met before the trim | L | no |
+| active_power | at most 600 uW, tt only | 614.7 | | | not met | L | no |
+| powerdown_current (stretch) | under 2 uA, tt only | 0.035 | | | met | L | no |
+| zcd_stability | at least 60 deg | 95.9 | 92.7 | 97.9 | met | C | yes |
+| zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | C | yes |
+| gate_error (own) | at most 3 LSB | 1 | 1 | 2 | met | C | yes |
+| blank_skip (own) | at most 0 gates | 0 | 0 | 0 | met | C | yes |
+| blank_gates (own) | at least 2 gates | 3 | 1 | 3 | not met at slow | C | yes |
+| zcd_powerdown_current (own) | at most 100 nA | 0.57 | 0.015 | 37.2 | met | C | yes |
+| prescaler_midswing (own) | 0 errors | 0 | 1 | 2 | not met | C | yes |
+| bias_kick_vbn (own) | at most 0.05 LSB | 2.62 | 2.59 before the trim | 1.67 before the trim | not met | T, W | no |
+| bias_kick_vbp (own) | at most 0.05 LSB | 13.7 | 13.0 before the trim | 10.6 before the trim | not met | T, W | no |
 
-The model, logic and flow rows (model_agreement, model_linearity, snr_slope, logic_bench,
-logic_reset, flow_routing, flow_setup, flow_hold, flow_derate) have no bench yet and stand in
-signoff/pending, as does every unmet row above with its reason.
+Active power misses its limit by 2.5% at tt, and no breakdown by block has been made yet. Power-down current counts the analog blocks only, since
+the logic runs in Icarus. The model, logic and flow rows (model_agreement, model_linearity,
+snr_slope, logic_bench, logic_reset, flow_routing, flow_setup, flow_hold, flow_derate) have no
+bench yet and stand in signoff/pending, as does every row above that CI does not meet.
 
 ## Sign-off and tests
 
@@ -98,30 +104,32 @@ signoff/pending with the figures of the last such run, so CI shows them as open,
 
 ## Simulation cost
 
-Every MOS device of the kit is a PSP model loaded through OSDI, and loading the models takes about
-90% of a transient run (the 100 ns gate of the tdc alone at tt, in the speed study behind the
-design notes: 220 s of 244 s). The time that matters is the time the ring runs, because a running
-ring sets a step of a few ps. The first whole-circuit run (convert at tt, before the sampler was
-made lean) took 2638 s of CPU for 350 ns of running ring, 7.5 s per ns of ring against the 0.45 s
-that the plan had assumed. The tdc alone now takes about 4.4 s per ns of ring at tt.
+Every MOS device of the kit is a PSP model loaded through OSDI. A Newton iteration of the whole
+converter, about 420 devices, takes about 6.5 ms, three quarters of it inside the model's
+evaluation, and a running ring needs about 180 accepted steps per ns with 4.7 iterations for each
+(a profile of 40 ns of running ring in the carry deck at tt). A ns of running ring therefore
+costs about 7 s of CPU at tt, against the 0.45 s that the plan had assumed. Looser tolerances cut
+the work by up to 38% but moved the ring's simulated frequency by up to 1.6%, so the defaults stay
+(design notes, simulation cost and CI).
 
-The table gives each bench's CPU time (ngspice's own analysis time) in the whole run W, where
-eight runs shared the machine's eight cores, and the `minutes` time-out that signoff/huaro.toml
-sets from it. Small benches were timed with `signoff sim` (run B).
+The table gives each bench's CPU time (ngspice's own analysis time). Runs W and C had eight runs
+on the machine's eight cores; runs L and T shared it with up to fourteen, which makes their CPU
+times longer by up to about half.
 
-| Bench | Ring running (ns) | tt (s) | slow (s) | fast (s) | Runs in a whole run | minutes |
-|---|---|---|---|---|---|---|
-| convert | 350 | 3068 | 2137 | 3663 | 8 (5 mismatch samples, 2797 to 3071 s) | 120 |
-| phase | 850 | 7167 | 5063 | not finished | 3 | 240 |
-| duty | 1000 | 7120 | 4821 | not finished_CPU | 3 | 200 |
-| carry | 400 | 2918 | 2034 | 3830 | 8, and 3 more for the planted fault | 150 |
-| hold | 400 | | | not finished | 1 | 150 |
-| power_cycle | about 750 | not finished | not finished | not finished | 3 | 300 |
-| loop, startup, blank, zcd_powerdown, prescaler_midswing | none | under 200 each | | | 15 | 10 to 30 |
+| Bench | Ring running (ns) | tt (s) | slow (s) | fast (s) | Runs | Where | minutes |
+|---|---|---|---|---|---|---|---|
+| convert | 350 | 3068 (W) | 2137 (W) | 3663 (W) | 8, with 5 mismatch samples | CI | 120 |
+| gate_error | 40 | 654 (C) | 556 (C) | 710 (C) | 3, and 3 for the planted fault | CI | 30 |
+| loop, startup, blank, zcd_powerdown, prescaler_midswing | none | under 200 each (C) | | | 15 | CI | 10 to 30 |
+| phase | 850 | 7167 (W) | 5063 (W) | 12011 (L) | 3 | make full | 240 |
+| power_cycle | about 1000 | 9620 (L) | 7169 (L) | 10938 (L) | 3 | make full | 300 |
+| duty | 1000 | 7120 (W) | 4821 (W) | not run | 3 | make full | 200 |
+| carry | 400 | 4600 (T) | 2034 (W) | 3830 (W) | 8, with 5 mismatch samples | make full | 150 |
+| hold | 400 | | | 5595 (L) | 1 | make full | 150 |
 
-A whole run is projected at about 2,000 core-minutes (about 4 hours on eight cores), ten times the
-200 core-minutes that the plan budgeted. The projection takes the measured runs above and, for
-hold, power_cycle and the runs still missing, their time of running ring at 8 to 10 s per ns. The
-budget is not met and stands in signoff/pending (sim_cost). Most of it is the locked mismatch
-samples (13 whole-circuit or tdc runs) and the ring time that the specification's own cases
-need.
+CI's run of signoff/huaro.toml thus takes about 480 core-minutes, about 75 minutes on eight
+cores, which is more than the 30 minutes that CI aims at and more than twice the 200 core-minutes
+that the plan budgeted (signoff/pending, sim_cost). A run of every bench, `make full`, takes about
+2,000 core-minutes, about four hours on eight cores. Most of that is the locked mismatch samples
+(ten whole-circuit or tdc runs) and the ring time that the specification's own cases need, so the
+way down is fewer devices on the running ring's time steps.

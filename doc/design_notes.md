@@ -170,8 +170,16 @@ integration, because a shift of 0.6 to 1.6% in the ring frequency is too close t
 test-gain row to be ignored.
 
 CI now runs the convert bench (three corners and five mismatch samples, about an hour on eight
-cores) and the short benches, and `make full` runs the rest. The rows of phase, power_cycle, duty,
+cores), the gate_error bench and the short benches, and `make full` runs the rest. The rows of phase, power_cycle, duty,
 carry and hold stand in signoff/pending until the simulation cost comes down. The cost is the
 device count times the ring's activity, so the way down is fewer devices in the blocks that sit
 on the running ring's time steps (samplers, prescaler, phase detector) and fewer runs, not the
 simulator's tolerances.
+
+## Power
+
+**Active power over the limit.** The first power_cycle runs, on the circuits before the phase
+detector's trim, read 614.7 uW at tt, 1 MHz and 90 deg against the specification's 600 uW (305 uW
+at slow, 1110 uW at fast). The share of each block has not been measured yet, so neither the
+cause nor a fix is known. The two detectors' self-biased inverters draw current all the time, and
+the ring runs a quarter of each period at 90 deg, so those are the first to measure.
