@@ -100,7 +100,8 @@ CI's time, so the phase, power_cycle, duty, carry and hold benches (config/corne
     make full
 
 which runs full/huaro.toml, with the same limits, into build/signoff/full. Their rows stand in
-signoff/pending with the figures of the last such run, so CI shows them as open, never as met.
+signoff/pending with their latest figures, so CI shows them as open, never as met. `make full` has
+not yet been run whole; the figures come from its benches run one at a time (runs W, L and T).
 
 ## Simulation cost
 
