@@ -57,8 +57,9 @@ signoff/pending.
      - 0.2 LSB per gate in all and 0.25 LSB/us of hold drift at fast and 85 C.
      - carry and hold benches, in ``make full``, and the gate_error bench in CI. residue_carry
        missed (4, 2 and 7 LSB at tt, slow and fast) until the phase detector's start was trimmed
-       against its stop. gate_error now reads 0 to 2 LSB, and carry has not been rerun
-       (signoff/pending)
+       against its stop. Since then gate_error reads 1 to 2 LSB in CI, and carry reads 0 to 2
+       LSB at the corners and up to 3 LSB on the mismatch samples in ``make full``; hold has not
+       been rerun (signoff/pending)
    * - R6
      - In digital carry a clear timed by the 20 MHz clock ate the next gate, and clearing the
        prescaler could advance the counter.

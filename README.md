@@ -41,7 +41,8 @@ run that made each figure and say whether CI judges the row:
   are those described here, on 2026-12-21. Its `signoff run
   signoff/huaro.toml` ran convert, gate_error, loop, startup, zcd_powerdown, prescaler_midswing,
   blank and the planted fault, and ended SIGNOFF OPEN.
-- **T**: `signoff sim full/huaro.toml carry` on commit 0d67557.
+- **T**: `signoff sim full/huaro.toml carry` on commit 0d67557, at each corner and on the five
+  mismatch samples.
 - **L**: `signoff sim` of power_cycle (tt, slow, fast), hold (fast) and phase (fast) on commit
   3bd1775, whose circuits are those of ce9532e, before the phase detector's start was trimmed.
 - **W**: the whole `signoff run` of every bench on a clean clone of commit ce9532e, also before
@@ -56,8 +57,8 @@ run that made each figure and say whether CI judges the row:
 | test_gain | at most 1 % | 0.029 | 0.037 | 0.065 | met before the trim | W, L | no |
 | lsb | at most 60 ps | 34.6 | 54.3 | 25.1 | met before the trim | W, L | no |
 | duty_shift | under 2 LSB | 1 | 1 | not run | met at tt and slow before the trim | W | no |
-| residue_carry | at most 3 LSB | 0 | 2 before the trim | 7 before the trim | met at tt since the trim, slow and fast not rerun | T, W | no |
-| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | before the trim 3, 4 and 3 in samples 1 to 3 | | | open, not rerun since the trim | W | no |
+| residue_carry | at most 3 LSB | 0 | 2 | 2 | met (before the trim 4, 2 and 7) | T | no |
+| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | 1, 3, 1, 0, 3 | | | met | T | no |
 | hold_leakage | at most 2 LSB, fast only | | | 1 | met before the trim | L | no |
 | enable_time | under 5 us | 2.06 | 2.06 | 2.06 | met before the trim | L | no |
 | active_power | at most 600 uW, tt only | 614.7 | | | not met | L | no |
@@ -69,8 +70,8 @@ run that made each figure and say whether CI judges the row:
 | blank_gates (own) | at least 2 gates | 3 | 1 | 3 | not met at slow | C | yes |
 | zcd_powerdown_current (own) | at most 100 nA | 0.57 | 0.015 | 37.2 | met | C | yes |
 | prescaler_midswing (own) | 0 errors | 0 | 1 | 2 | not met | C | yes |
-| bias_kick_vbn (own) | at most 0.05 LSB | 2.62 | 2.59 before the trim | 1.67 before the trim | not met | T, W | no |
-| bias_kick_vbp (own) | at most 0.05 LSB | 13.7 | 13.0 before the trim | 10.6 before the trim | not met | T, W | no |
+| bias_kick_vbn (own) | at most 0.05 LSB | 2.62 | 2.59 | 3.32 | not met | T | no |
+| bias_kick_vbp (own) | at most 0.05 LSB | 13.7 | 14.8 | 16.8 | not met | T | no |
 
 Active power misses its limit by 2.5% at tt, and no breakdown by block has been made yet. Power-down current counts the analog blocks only, since
 the logic runs in Icarus. The model, logic and flow rows (model_agreement, model_linearity,
@@ -125,7 +126,7 @@ times longer by up to about half.
 | phase | 850 | 7167 (W) | 5063 (W) | 12011 (L) | 3 | make full | 240 |
 | power_cycle | about 1000 | 9620 (L) | 7169 (L) | 10938 (L) | 3 | make full | 300 |
 | duty | 1000 | 7120 (W) | 4821 (W) | not run | 3 | make full | 200 |
-| carry | 400 | 4600 (T) | 2034 (W) | 3830 (W) | 8, with 5 mismatch samples | make full | 150 |
+| carry | 400 | 4600 (T) | 2008 (T) | 3660 (T) | 8, with 5 mismatch samples (2821 to 3059 s, T) | make full | 150 |
 | hold | 400 | | | 5595 (L) | 1 | make full | 150 |
 
 CI's run of signoff/huaro.toml thus takes about 480 core-minutes, about 75 minutes on eight
