@@ -128,7 +128,7 @@ def power_cycle(readings):
 
 
 BENCHES = {"convert": convert, "phase": phase, "duty": duty, "carry": carry, "hold": carry,
-           "power_cycle": power_cycle}
+           "gate_error": carry, "power_cycle": power_cycle}
 
 
 def main(argv):

@@ -82,8 +82,6 @@ meas tran short_code4 find weighted at = $&at
 meas tran ready6 when v(ready) = $&half rise = 6 from = 1.3u
 let at = ready6 + 100n
 meas tran long_code find weighted at = $&at
-let error_lsb = abs(short_code0 + short_code1 + short_code2 + short_code3 + short_code4 - long_code)
-echo "error_lsb = $&error_lsb"
 
 * the phase detector's start and stop delays, from the input crossings to the gate's
 meas tran sig_edge when v(sig) = $&half rise = 1 from = 1.4u

@@ -95,9 +95,9 @@ XNc2b ref_clear_b stopping c2x vss sg13_lv_nmos w=1.5u l=0.13u
 XNc2c c2x sig_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * sig flop output latch: sig_q = NAND(sig_set_b, sig_q_b), sig_q_b = NAND(sig_q, sig_arm_b, sig_clear_b)
-* sig_q drives the gate path, so it matches the ref output latch that loads ref_set_b.
-* Its pull-up is half width to trim the start against the stop: at 1.2u the stop reached the
-* gate 58 ps later than the start at tt and every gate read about 1 LSB long (gate_error bench).
+* sig_q drives the gate path. It is sized as the ref output latch that loads ref_set_b, except
+* that its pull-up is half width to trim the start against the stop: at 1.2u the stop reached the
+* gate 58 ps later than the start at tt and every gate read about 1 LSB long (gate_error stimulus).
 XPs5a sig_q sig_set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPs5b sig_q sig_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNs5a sig_q sig_set_b s5x vss sg13_lv_nmos w=1.2u l=0.13u

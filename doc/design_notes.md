@@ -138,7 +138,8 @@ than one 72 deg gate at tt, slow and fast. The gate_error bench repeats the case
 200 ns apart and costs a tenth of the time. It read 4 LSB at tt and 6 at fast, and showed the
 cause: the gate rose 444 ps after sig and fell 502 ps after ref at tt, so the stop path was 58 ps
 slower than the start path (the always-on transmission gate in the stop path more than made up
-for the start path's extra stage). We tried three trims on that bench, at tt first:
+for the start path's extra stage). We tried three trims on a scratch copy of that bench (the same
+stimulus with a 2 ns step limit, run by hand with ngspice), at tt first:
 
 | Trim | tt | slow | fast |
 |---|---|---|---|
@@ -163,7 +164,8 @@ the time goes: each Newton iteration loads the converter's 420 or so PSP devices
 75% of it inside the model's own evaluation, and a running ring needs about 180 accepted steps
 per ns with 27% of the steps rejected and 4.7 iterations for each accepted one.
 
-Looser tolerances were tried on the same 40 ns gate, whose code is 1158 with the defaults.
+Looser tolerances were tried on the same 40 ns gate, in scratch copies of the carry deck run by
+hand with ngspice on the circuits of ce9532e, where the code is 1158 with the defaults.
 reltol = 2e-3 and 5e-3 cut the iterations by 18% and 38% but read 1151 and 1139, because the
 simulated ring frequency moves by 0.6% and 1.6%. Trapezoidal integration read 1161 for the same
 work, and a larger vntol and abstol changed nothing. We keep ngspice's defaults with gear
@@ -176,6 +178,11 @@ carry and hold stand in signoff/pending until the simulation cost comes down. Th
 device count times the ring's activity, so the way down is fewer devices in the blocks that sit
 on the running ring's time steps (samplers, prescaler, phase detector) and fewer runs, not the
 simulator's tolerances.
+
+**The step collapse again.** A scratch gate_error run with a 2 ns step limit stopped at 2.3 us, at a
+sig edge, with a step of 2.5e-21 and the cause unrecorded, as the convert deck once did at a
+detector's edge. The gate_error bench therefore limits its step to 0.2 ns, as the whole-circuit
+benches do; the cause inside ngspice is still not known.
 
 ## Power
 
