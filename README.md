@@ -37,8 +37,9 @@ delay, 34.6 ps at the typical corner (phase bench, whole run of ce9532e).
 Figures come from the schematic netlists (no layout is extracted yet). The last columns name the
 run that made each figure and say whether CI judges the row:
 
-- **C**: `.ci/run` on a clean clone of commit 0d67557, whose circuits, benches and configuration
-  are those described here, on 2026-12-21. Its `signoff run
+- **C**: `.ci/run` on a clean clone of commit 0d67557, on 2026-12-21. Its circuits are those
+  described here; later commits only moved the gate_error sum into benches/figures.py and the
+  planted fault into config/common.toml. Its `signoff run
   signoff/huaro.toml` ran convert, gate_error, loop, startup, zcd_powerdown, prescaler_midswing,
   blank and the planted fault, and ended SIGNOFF OPEN.
 - **T**: `signoff sim full/huaro.toml carry` on commit 0d67557, at each corner and on the five
