@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/huaro_sequencer.sv rtl/huaro_readout.sv rtl/huaro_logic.sv
 COSIM := build/rtl/huaro_cosim.vvp
 
-.PHONY: all rtl convert test test-figures test-logic signoff full clean
+.PHONY: all rtl convert cost test test-figures test-logic signoff clean
 
 all: convert
 
@@ -19,9 +19,14 @@ build/tests/readout_tb.vvp: $(RTL) tests/logic/readout_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s readout_tb $^
 
-# main job: one conversion at the typical corner, printing the code and the phase it reads
+# main job: one conversion at the typical corner, without the mismatch samples
 convert: rtl
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 --out build/signoff/convert
+	@python3 benches/figures.py describe build/signoff/convert/spec/convert/tt/run.log
+
+# simulation cost of the running ring at the typical corner
+cost: rtl
+	$(SIGNOFF) sim config/cost.toml cost --corner tt --out build/signoff/cost
 
 test-figures:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -34,10 +39,6 @@ signoff: rtl
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl test-figures test-logic signoff
-
-# every transistor bench at every corner and sample, about four hours on eight cores
-full: rtl
-	$(SIGNOFF) run full/huaro.toml --out build/signoff/full
 
 clean:
 	rm -rf build spec

@@ -29,11 +29,7 @@ Vreset reset_n 0 pwl(0 0 100n 0 {100n + edge} {vdd})
 Venable enable 0 {vdd}
 Vlow low 0 0
 
-* ring bias through 0 V probes, so that the charge each gate start draws can be integrated
-Xbias power_on vbn_bias vbp_bias vdd_bias 0 ring_bias
-Vbias_supply vdd vdd_bias 0
-Vprobe_vbn vbn_bias vbn 0
-Vprobe_vbp vbp vbp_bias 0
+Xbias power_on vbn vbp vdd 0 ring_bias
 
 Xtdc sig ref low low ring_reset low vbn vbp gate ready wrap
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 vdd 0 tdc
@@ -46,15 +42,13 @@ Xlogic clock reset_n enable low low low low low low low
 + code13 code14 code15 code16 code17 code18 code19 code20 code21 code22 code23 code24 code25
 + logic
 
-.options method=gear
-.save v(vdd) v(ready) v(gate) v(code_high) v(xtdc.p0) i(vprobe_vbn) i(vprobe_vbp) i(vbias_supply)
+.save v(vdd) v(ready) v(gate) v(code_high)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
 + v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25)
 
 .control
 tran 1n 6.75u 0 2n
-rusage time
 
 meas tran supply_v find v(vdd) at = 100n
 let half = supply_v / 2
@@ -85,23 +79,5 @@ meas tran ready6 when v(ready) = $&half rise = 6 from = 1.3u
 let at = ready6 + 20n
 meas tran long_code find weighted at = $&at
 
-* charge drawn from the bias lines over the first ring period after the first gate start
-meas tran start when v(gate) = $&half rise = 1 from = 1.3u
-meas tran first_p0 when v(xtdc.p0) = $&half rise = 1 from = $&start
-meas tran second_p0 when v(xtdc.p0) = $&half rise = 2 from = $&start
-let from = start - 20p
-let to = start - 20p + (second_p0 - first_p0)
-meas tran qstart_vbn integ i(vprobe_vbn) from = $&from to = $&to
-meas tran qstart_vbp integ i(vprobe_vbp) from = $&from to = $&to
-meas tran bias_current avg i(vbias_supply) from = 1.2u to = 1.4u
-let qstart_vbn_fc = qstart_vbn * 1e15
-let qstart_vbp_fc = qstart_vbp * 1e15
-let lsb = 200n / long_code
-let qstart_vbn_lsb = abs(qstart_vbn) / abs(bias_current) / lsb
-let qstart_vbp_lsb = abs(qstart_vbp) / abs(bias_current) / lsb
-echo "qstart_vbn_fc = $&qstart_vbn_fc"
-echo "qstart_vbp_fc = $&qstart_vbp_fc"
-echo "qstart_vbn_lsb = $&qstart_vbn_lsb"
-echo "qstart_vbp_lsb = $&qstart_vbp_lsb"
 .endc
 .end

@@ -1,4 +1,4 @@
-Huaro conversion at 1 MHz, 200 mV, 90 deg: one gate, then a 100 ns test-mode window for the gain
+Huaro conversion at 1 MHz, 200 mV, 90 deg: one gate, then a 50 ns test-mode window for the gain
 
 .include circuits/huaro.spice
 .include circuits/tdc.spice
@@ -12,7 +12,7 @@ Vdd_in vdd_in 0 {vdd}
 .param freq = 1meg
 .param amplitude = 0.2
 .param phase = 90
-.param window = 100n
+.param window = 50n
 .param edge = 100p
 
 * The coupling nodes start from their held values. At the operating point (t = 0) the detectors
@@ -65,7 +65,6 @@ Bpower power_on 0 v = max(v(power_logic), {vdd} * max(0, 1 - time / {release}))
 * Default gmin (1e-12 S) leaks about 0.6 pA from a coupling node against tens of pA in its
 * pseudo-resistor, which moves nothing in a few microseconds. gmin 1e-15 failed to converge on
 * detector edges.
-.options method=gear
 .save v(vdd_in) v(ready) v(gate) v(code_valid) v(code_high)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
@@ -73,8 +72,7 @@ Bpower power_on 0 v = max(v(power_logic), {vdd} * max(0, 1 - time / {release}))
 
 .control
 * 0.2 ns step limit: with longer steps the solver can step into a detector edge and fail
-tran 1n 2.25u 0 0.2n
-rusage time
+tran 1n 2.1u 0 0.2n
 
 let half = v(vdd_in)[0] / 2
 let weighted = (v(code_high) gt half) * 2^26

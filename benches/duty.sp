@@ -45,7 +45,6 @@ Xlogic clock reset_n enable low low low low low low low
 + code13 code14 code15 code16 code17 code18 code19 code20 code21 code22 code23 code24 code25
 + logic
 
-.options method=gear
 .save v(vdd) v(ready) v(gate) v(code_high)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
@@ -53,7 +52,6 @@ Xlogic clock reset_n enable low low low low low low low
 
 .control
 tran 1n 4.8u 0 2n
-rusage time
 
 meas tran supply_v find v(vdd) at = 100n
 let half = supply_v / 2

@@ -1,26 +1,64 @@
-Gate error at 5 MHz: five 4 ns gates against one 20 ns gate, squares at the phase detector
+Gate error: twenty 2 ns gates against one 40 ns gate, squares at the phase detector
 
 .include circuits/tdc.spice
 .include benches/logic.inc
 
 .param edge = 100p
-.param short = 4n
-.param long = 20n
+.param short = 2n
+.param long = 40n
+.param start = 1.5u
+.param period = 40n
 
 * The supply comes up from 0 V in the first 20 ns, so that the operating point at t = 0 has every
 * latch unpowered and well defined.
 Vdd vdd 0 pwl(0 0 20n {vdd})
 
-* squares through 100 ohm; sig rises every 200 ns from 1.5 us, ref follows by 4 ns five times,
-* then by 20 ns
-Vsig sig_src 0 pulse(0 {vdd} 1.5u {edge} {edge} {100n - edge} 200n)
+* squares through 100 ohm; sig rises every 40 ns from 1.5 us and ref follows it by 2 ns twenty
+* times, then sig rises once more and ref follows it by 40 ns
+Vsig sig_src 0 pwl(0 0
++ {start + 0 * period} 0 {start + 0 * period + edge} {vdd} {start + 0 * period + period / 2} {vdd} {start + 0 * period + period / 2 + edge} 0
++ {start + 1 * period} 0 {start + 1 * period + edge} {vdd} {start + 1 * period + period / 2} {vdd} {start + 1 * period + period / 2 + edge} 0
++ {start + 2 * period} 0 {start + 2 * period + edge} {vdd} {start + 2 * period + period / 2} {vdd} {start + 2 * period + period / 2 + edge} 0
++ {start + 3 * period} 0 {start + 3 * period + edge} {vdd} {start + 3 * period + period / 2} {vdd} {start + 3 * period + period / 2 + edge} 0
++ {start + 4 * period} 0 {start + 4 * period + edge} {vdd} {start + 4 * period + period / 2} {vdd} {start + 4 * period + period / 2 + edge} 0
++ {start + 5 * period} 0 {start + 5 * period + edge} {vdd} {start + 5 * period + period / 2} {vdd} {start + 5 * period + period / 2 + edge} 0
++ {start + 6 * period} 0 {start + 6 * period + edge} {vdd} {start + 6 * period + period / 2} {vdd} {start + 6 * period + period / 2 + edge} 0
++ {start + 7 * period} 0 {start + 7 * period + edge} {vdd} {start + 7 * period + period / 2} {vdd} {start + 7 * period + period / 2 + edge} 0
++ {start + 8 * period} 0 {start + 8 * period + edge} {vdd} {start + 8 * period + period / 2} {vdd} {start + 8 * period + period / 2 + edge} 0
++ {start + 9 * period} 0 {start + 9 * period + edge} {vdd} {start + 9 * period + period / 2} {vdd} {start + 9 * period + period / 2 + edge} 0
++ {start + 10 * period} 0 {start + 10 * period + edge} {vdd} {start + 10 * period + period / 2} {vdd} {start + 10 * period + period / 2 + edge} 0
++ {start + 11 * period} 0 {start + 11 * period + edge} {vdd} {start + 11 * period + period / 2} {vdd} {start + 11 * period + period / 2 + edge} 0
++ {start + 12 * period} 0 {start + 12 * period + edge} {vdd} {start + 12 * period + period / 2} {vdd} {start + 12 * period + period / 2 + edge} 0
++ {start + 13 * period} 0 {start + 13 * period + edge} {vdd} {start + 13 * period + period / 2} {vdd} {start + 13 * period + period / 2 + edge} 0
++ {start + 14 * period} 0 {start + 14 * period + edge} {vdd} {start + 14 * period + period / 2} {vdd} {start + 14 * period + period / 2 + edge} 0
++ {start + 15 * period} 0 {start + 15 * period + edge} {vdd} {start + 15 * period + period / 2} {vdd} {start + 15 * period + period / 2 + edge} 0
++ {start + 16 * period} 0 {start + 16 * period + edge} {vdd} {start + 16 * period + period / 2} {vdd} {start + 16 * period + period / 2 + edge} 0
++ {start + 17 * period} 0 {start + 17 * period + edge} {vdd} {start + 17 * period + period / 2} {vdd} {start + 17 * period + period / 2 + edge} 0
++ {start + 18 * period} 0 {start + 18 * period + edge} {vdd} {start + 18 * period + period / 2} {vdd} {start + 18 * period + period / 2 + edge} 0
++ {start + 19 * period} 0 {start + 19 * period + edge} {vdd} {start + 19 * period + period / 2} {vdd} {start + 19 * period + period / 2 + edge} 0
++ {start + 20 * period} 0 {start + 20 * period + edge} {vdd} {start + 20 * period + period / 2} {vdd} {start + 20 * period + period / 2 + edge} 0)
 Vref ref_src 0 pwl(0 0
-+ {1.5u + short} 0 {1.5u + short + edge} {vdd} {1.6u + short} {vdd} {1.6u + short + edge} 0
-+ {1.7u + short} 0 {1.7u + short + edge} {vdd} {1.8u + short} {vdd} {1.8u + short + edge} 0
-+ {1.9u + short} 0 {1.9u + short + edge} {vdd} {2.0u + short} {vdd} {2.0u + short + edge} 0
-+ {2.1u + short} 0 {2.1u + short + edge} {vdd} {2.2u + short} {vdd} {2.2u + short + edge} 0
-+ {2.3u + short} 0 {2.3u + short + edge} {vdd} {2.4u + short} {vdd} {2.4u + short + edge} 0
-+ {2.5u + long} 0 {2.5u + long + edge} {vdd})
++ {start + 0 * period + short} 0 {start + 0 * period + short + edge} {vdd} {start + 0 * period + period / 2} {vdd} {start + 0 * period + period / 2 + edge} 0
++ {start + 1 * period + short} 0 {start + 1 * period + short + edge} {vdd} {start + 1 * period + period / 2} {vdd} {start + 1 * period + period / 2 + edge} 0
++ {start + 2 * period + short} 0 {start + 2 * period + short + edge} {vdd} {start + 2 * period + period / 2} {vdd} {start + 2 * period + period / 2 + edge} 0
++ {start + 3 * period + short} 0 {start + 3 * period + short + edge} {vdd} {start + 3 * period + period / 2} {vdd} {start + 3 * period + period / 2 + edge} 0
++ {start + 4 * period + short} 0 {start + 4 * period + short + edge} {vdd} {start + 4 * period + period / 2} {vdd} {start + 4 * period + period / 2 + edge} 0
++ {start + 5 * period + short} 0 {start + 5 * period + short + edge} {vdd} {start + 5 * period + period / 2} {vdd} {start + 5 * period + period / 2 + edge} 0
++ {start + 6 * period + short} 0 {start + 6 * period + short + edge} {vdd} {start + 6 * period + period / 2} {vdd} {start + 6 * period + period / 2 + edge} 0
++ {start + 7 * period + short} 0 {start + 7 * period + short + edge} {vdd} {start + 7 * period + period / 2} {vdd} {start + 7 * period + period / 2 + edge} 0
++ {start + 8 * period + short} 0 {start + 8 * period + short + edge} {vdd} {start + 8 * period + period / 2} {vdd} {start + 8 * period + period / 2 + edge} 0
++ {start + 9 * period + short} 0 {start + 9 * period + short + edge} {vdd} {start + 9 * period + period / 2} {vdd} {start + 9 * period + period / 2 + edge} 0
++ {start + 10 * period + short} 0 {start + 10 * period + short + edge} {vdd} {start + 10 * period + period / 2} {vdd} {start + 10 * period + period / 2 + edge} 0
++ {start + 11 * period + short} 0 {start + 11 * period + short + edge} {vdd} {start + 11 * period + period / 2} {vdd} {start + 11 * period + period / 2 + edge} 0
++ {start + 12 * period + short} 0 {start + 12 * period + short + edge} {vdd} {start + 12 * period + period / 2} {vdd} {start + 12 * period + period / 2 + edge} 0
++ {start + 13 * period + short} 0 {start + 13 * period + short + edge} {vdd} {start + 13 * period + period / 2} {vdd} {start + 13 * period + period / 2 + edge} 0
++ {start + 14 * period + short} 0 {start + 14 * period + short + edge} {vdd} {start + 14 * period + period / 2} {vdd} {start + 14 * period + period / 2 + edge} 0
++ {start + 15 * period + short} 0 {start + 15 * period + short + edge} {vdd} {start + 15 * period + period / 2} {vdd} {start + 15 * period + period / 2 + edge} 0
++ {start + 16 * period + short} 0 {start + 16 * period + short + edge} {vdd} {start + 16 * period + period / 2} {vdd} {start + 16 * period + period / 2 + edge} 0
++ {start + 17 * period + short} 0 {start + 17 * period + short + edge} {vdd} {start + 17 * period + period / 2} {vdd} {start + 17 * period + period / 2 + edge} 0
++ {start + 18 * period + short} 0 {start + 18 * period + short + edge} {vdd} {start + 18 * period + period / 2} {vdd} {start + 18 * period + period / 2 + edge} 0
++ {start + 19 * period + short} 0 {start + 19 * period + short + edge} {vdd} {start + 19 * period + period / 2} {vdd} {start + 19 * period + period / 2 + edge} 0
++ {start + 20 * period + long} 0 {start + 20 * period + long + edge} {vdd})
 Rsig sig_src sig 100
 Rref ref_src ref 100
 
@@ -42,17 +80,15 @@ Xlogic clock reset_n enable low low low low low low low
 + code13 code14 code15 code16 code17 code18 code19 code20 code21 code22 code23 code24 code25
 + logic
 
-.options method=gear
-.save v(vdd) v(sig) v(ref) v(ready) v(gate) v(code_high)
+.save v(vdd) v(ready) v(gate) v(code_high)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
 + v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25)
 
 .control
-* The step limit keeps ngspice's step from collapsing at an input edge: with 2 ns the run
-* stopped at 2.3 us with a step of 2.5e-21.
-tran 1n 2.67u 0 0.2n
-rusage time
+* The step limit keeps ngspice's step from collapsing at an input edge: with 2 ns the first cut's
+* run stopped at a sig edge with a step of 2.5e-21.
+tran 1n 2.39u 0 0.2n
 
 meas tran supply_v find v(vdd) at = 100n
 let half = supply_v / 2
@@ -63,34 +99,17 @@ while bit < 26
   let bit = bit + 1
 end
 
-* codes, 100 ns after each ready
-meas tran ready1 when v(ready) = $&half rise = 1 from = 1.3u
-let at = ready1 + 100n
-meas tran short_code0 find weighted at = $&at
-meas tran ready2 when v(ready) = $&half rise = 2 from = 1.3u
-let at = ready2 + 100n
-meas tran short_code1 find weighted at = $&at
-meas tran ready3 when v(ready) = $&half rise = 3 from = 1.3u
-let at = ready3 + 100n
-meas tran short_code2 find weighted at = $&at
-meas tran ready4 when v(ready) = $&half rise = 4 from = 1.3u
-let at = ready4 + 100n
-meas tran short_code3 find weighted at = $&at
-meas tran ready5 when v(ready) = $&half rise = 5 from = 1.3u
-let at = ready5 + 100n
-meas tran short_code4 find weighted at = $&at
-meas tran ready6 when v(ready) = $&half rise = 6 from = 1.3u
-let at = ready6 + 100n
+* codes, 20 ns after each ready
+let gate = 0
+while gate < 20
+  let rise = gate + 1
+  meas tran ready_at when v(ready) = $&half rise = $&rise from = 1.3u
+  let at = ready_at + 20n
+  meas tran short_code$&gate find weighted at = $&at
+  let gate = gate + 1
+end
+meas tran ready_at when v(ready) = $&half rise = 21 from = 1.3u
+let at = ready_at + 20n
 meas tran long_code find weighted at = $&at
-
-* the phase detector's start and stop delays, from the input crossings to the gate's
-meas tran sig_edge when v(sig) = $&half rise = 1 from = 1.4u
-meas tran gate_rise when v(gate) = $&half rise = 1 from = 1.4u
-meas tran ref_edge when v(ref) = $&half rise = 1 from = 1.4u
-meas tran gate_fall when v(gate) = $&half fall = 1 from = 1.4u
-let start_ps = (gate_rise - sig_edge) * 1e12
-let stop_ps = (gate_fall - ref_edge) * 1e12
-echo "start_ps = $&start_ps"
-echo "stop_ps = $&stop_ps"
 .endc
 .end

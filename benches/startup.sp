@@ -20,7 +20,7 @@ XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 * The pseudo-resistor carries tens of pA, so gmin and abstol sit well below it.
-.options gmin=1e-15 abstol=1e-13
+.options method=gear gmin=1e-15 abstol=1e-13
 .save v(out)
 
 .control

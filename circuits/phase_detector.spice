@@ -53,17 +53,9 @@ XPr4b ref_hold ref_set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XNr4a ref_hold ref_arm r4x vss sg13_lv_nmos w=0.8u l=0.13u
 XNr4b r4x ref_set_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
-* ref flop output latch, unused, kept so that ref_set_b carries the same load as sig_set_b
-XPr5a ref_q ref_set_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XPr5b ref_q ref_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XNr5a ref_q ref_set_b r5x vss sg13_lv_nmos w=1.2u l=0.13u
-XNr5b r5x ref_q_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-XPr6a ref_q_b ref_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XPr6b ref_q_b ref_arm_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XPr6c ref_q_b ref_clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XNr6a ref_q_b ref_q r6x vss sg13_lv_nmos w=0.8u l=0.13u
-XNr6b r6x ref_arm_b r6y vss sg13_lv_nmos w=0.8u l=0.13u
-XNr6c r6y ref_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+* load that matches sig_q's latch on ref_set_b
+XPr5 ref_load ref_set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNr5 ref_load ref_set_b vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * Self-timed clear. A ref edge clears the sig flop at once, and the ref flop only once sig_q is
 * low, so the gate cannot glitch high while the two flops recover. The whole pulse lasts about
@@ -72,19 +64,13 @@ XNr6c r6y ref_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XPd1 stopping ref_set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNd1 stopping ref_set_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* held = reset OR blank
-XPh1a h1 reset vdd vdd sg13_lv_pmos w=1u l=0.13u
-XPh1b held_b blank h1 vdd sg13_lv_pmos w=1u l=0.13u
-XNh1a held_b reset vss vss sg13_lv_nmos w=0.3u l=0.13u
-XNh1b held_b blank vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPh2 held held_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XNh2 held held_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* sig_clear_b = NOR(stopping, held), series PMOS 3u so the clear releases quickly
-XPc1a sc1 held vdd vdd sg13_lv_pmos w=3u l=0.13u
-XPc1b sig_clear_b stopping sc1 vdd sg13_lv_pmos w=3u l=0.13u
-XNc1a sig_clear_b held vss vss sg13_lv_nmos w=0.5u l=0.13u
-XNc1b sig_clear_b stopping vss vss sg13_lv_nmos w=1.5u l=0.13u
+* sig_clear_b = NOR(stopping, reset, blank), series PMOS 3u so the clear releases quickly
+XPc1a sc1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u
+XPc1b sc2 blank sc1 vdd sg13_lv_pmos w=3u l=0.13u
+XPc1c sig_clear_b stopping sc2 vdd sg13_lv_pmos w=3u l=0.13u
+XNc1a sig_clear_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNc1b sig_clear_b blank vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNc1c sig_clear_b stopping vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * ref_clear_b = NOT(reset OR (stopping AND sig_q_b)), one AOI stage
 XPc2a rc1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -95,9 +81,10 @@ XNc2b ref_clear_b stopping c2x vss sg13_lv_nmos w=1.5u l=0.13u
 XNc2c c2x sig_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * sig flop output latch: sig_q = NAND(sig_set_b, sig_q_b), sig_q_b = NAND(sig_q, sig_arm_b, sig_clear_b)
-* sig_q drives the gate path. It is sized as the ref output latch that loads ref_set_b, except
-* that its pull-up is half width to trim the start against the stop: at 1.2u the stop reached the
-* gate 58 ps later than the start at tt and every gate read about 1 LSB long (gate_error stimulus).
+* sig_q drives the gate path. Its pull-up is half width, which delays the start, and ref_set_b
+* carries a matching load. A weak pull-up is a poor fine trim, because its delay grows fast at the
+* slow corner (0.45u instead of 0.6u moved a gate by 43 ps at slow), so the fine trim is the
+* resistor below.
 XPs5a sig_q sig_set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPs5b sig_q sig_q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNs5a sig_q sig_set_b s5x vss sg13_lv_nmos w=1.2u l=0.13u
@@ -114,11 +101,16 @@ XNs6c s6y sig_clear_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XNt2 ref_set_b vdd ref_trim vss sg13_lv_nmos w=0.6u l=0.13u
 XPt2 ref_set_b vss ref_trim vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* window_b = NAND(sig_q, ref_trim, normal_mode), 1u/1.5u to drive gate_mid's 3u pair
-XPw1a window_b sig_q vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Start trim: about 3.3 kohm into the window gate delays the start by about 24 ps. Gates read
+* 24, 26 and 21 ps long at tt, slow and fast without it (gate_error), and a poly resistor's delay
+* moves less between corners than a gate's, so the error per gate stays within 0.1 LSB at all three.
+XRtrim sig_q sig_late vss rppd w=0.5u l=6.5u b=0
+
+* window_b = NAND(sig_late, ref_trim, normal_mode), 1u/1.5u to drive gate_mid's NAND
+XPw1a window_b sig_late vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPw1b window_b ref_trim vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPw1c window_b normal_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
-XNw1a window_b sig_q w1x vss sg13_lv_nmos w=1.5u l=0.13u
+XNw1a window_b sig_late w1x vss sg13_lv_nmos w=1.5u l=0.13u
 XNw1b w1x ref_trim w1y vss sg13_lv_nmos w=1.5u l=0.13u
 XNw1c w1y normal_mode vss vss sg13_lv_nmos w=1.5u l=0.13u
 
@@ -131,32 +123,32 @@ XPm1b test_b test_mode vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNm1a test_b test_window m1x vss sg13_lv_nmos w=1u l=0.13u
 XNm1b m1x test_mode vss vss sg13_lv_nmos w=1u l=0.13u
 * gate_mid = NAND(window_b, test_b), 3u to start the driver taper
-XPm2a gate_mid window_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-XPm2b gate_mid test_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNm2a gate_mid window_b m2x vss sg13_lv_nmos w=3u l=0.13u
-XNm2b m2x test_b vss vss sg13_lv_nmos w=3u l=0.13u
+XPm2a gate_mid window_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+XPm2b gate_mid test_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+XNm2a gate_mid window_b m2x vss sg13_lv_nmos w=6u l=0.13u
+XNm2b m2x test_b vss vss sg13_lv_nmos w=6u l=0.13u
 
 * Output split for the ring's gate switches (about 0.6 pF on gate and 1.5 pF on gate_b). The
 * true side has four tapered inverters and the complement three larger ones, which gives about the
 * same delay. Cross-coupled inverters then line up the two crossings.
-XPo1 gate_1 gate_mid vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNo1 gate_1 gate_mid vss vss sg13_lv_nmos w=1.5u l=0.13u
-XPo2 gate_2 gate_1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-XNo2 gate_2 gate_1 vss vss sg13_lv_nmos w=4u l=0.13u
-XPo3 gate_3 gate_2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-XNo3 gate_3 gate_2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
-XPo4 gate gate_3 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8
-XNo4 gate gate_3 vss vss sg13_lv_nmos w=32u l=0.13u ng=4
-XPb1 gate_b1 gate_mid vdd vdd sg13_lv_pmos w=6u l=0.13u
-XNb1 gate_b1 gate_mid vss vss sg13_lv_nmos w=3u l=0.13u
-XPb2 gate_b2 gate_b1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-XNb2 gate_b2 gate_b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
-XPb3 gate_b gate_b2 vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
-XNb3 gate_b gate_b2 vss vss sg13_lv_nmos w=64u l=0.13u ng=8
-XPx1 gate gate_b vdd vdd sg13_lv_pmos w=8u l=0.13u
-XNx1 gate gate_b vss vss sg13_lv_nmos w=4u l=0.13u
-XPx2 gate_b gate vdd vdd sg13_lv_pmos w=8u l=0.13u
-XNx2 gate_b gate vss vss sg13_lv_nmos w=4u l=0.13u
+XPo1 gate_1 gate_mid vdd vdd sg13_lv_pmos w=4u l=0.13u
+XNo1 gate_1 gate_mid vss vss sg13_lv_nmos w=2u l=0.13u
+XPo2 gate_2 gate_1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=2
+XNo2 gate_2 gate_1 vss vss sg13_lv_nmos w=9u l=0.13u
+XPo3 gate_3 gate_2 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XNo3 gate_3 gate_2 vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+XPo4 gate gate_3 vdd vdd sg13_lv_pmos w=256u l=0.13u ng=32
+XNo4 gate gate_3 vss vss sg13_lv_nmos w=128u l=0.13u ng=16
+XPb1 gate_b1 gate_mid vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
+XNb1 gate_b1 gate_mid vss vss sg13_lv_nmos w=7u l=0.13u
+XPb2 gate_b2 gate_b1 vdd vdd sg13_lv_pmos w=96u l=0.13u ng=8
+XNb2 gate_b2 gate_b1 vss vss sg13_lv_nmos w=48u l=0.13u ng=4
+XPb3 gate_b gate_b2 vdd vdd sg13_lv_pmos w=512u l=0.13u ng=64
+XNb3 gate_b gate_b2 vss vss sg13_lv_nmos w=256u l=0.13u ng=32
+XPx1 gate gate_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
+XNx1 gate gate_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+XPx2 gate_b gate vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
+XNx2 gate_b gate vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 
 * wire estimates
 Cw_sig sig vss 3f

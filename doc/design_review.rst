@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
-Each finding below is a concrete case that broke the plan, with the fix taken and where it is
-covered now. Cases R11 to R15 came from a second reading of the plan, after the first cut was
-built. "Pending" means the covering bench or logic does not exist yet and the case stands in
-signoff/pending.
+Every review below was done by reviewers who saw only the requirements and the plan as it stood,
+and who reported only faults that they could show with a concrete case. Each table gives the
+failing case, its severity, the fix taken and the run or row that covers it now. "Pending" means
+that the covering bench or logic does not exist yet and the case stands in signoff/pending.
+Figures name their run: **C** is the CI run of the commit that this page describes (README,
+Results), and scratch runs are named where they are used.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +24,10 @@ signoff/pending.
      - A gate start kicks charge into vbn and vbp. The bias recovers with C/gm, so the error is the
        charge over the bias current whatever the decoupling, about 5 LSB per start in the plan.
      - high
-     - Budget the kick as charge, under 0.05 LSB of time per start. A dummy starved branch switched
-       by gate_b keeps the bias load constant.
-     - carry and hold print the charge per start (rows bias_kick_vbn, bias_kick_vbp), and
-       residue_carry. Both kick rows miss by far (2.7 and 16.8 LSB at tt) and stand in
-       signoff/pending
+     - A dummy starved branch switched by gate_b keeps the bias load constant. The charge budget
+       itself was dropped after the first cut (see below), and the bias disturbance is judged as
+       part of the error per gate, on the code.
+     - gate_error rows at every corner and over mismatch at slow and fast, residue_carry
    * - R2
      - A cumulative code 14 (8K + P) + F wraps at 14 x 2^28, so a read across a counter wrap is
        536,870,912 LSB too large.
@@ -36,105 +39,293 @@ signoff/pending.
        during fast_settle.
      - high
      - fast_settle on the first power-up after reset_n and on any power-up with resettle high, and
-       not marked done until it has run to its end. code_valid stays low until it has ended.
-     - rtl/huaro_sequencer.sv. The startup bench and the logic bench are still to cover it
-       (logic bench pending)
+       code_valid low until it has ended.
+     - rtl/huaro_sequencer.sv; the logic bench is pending
    * - R4
      - The planned benches needed about 290 core-minutes of CI.
      - high
-     - One gate per case from held coupling nodes, a 100 ns test window, short faults, and a
-       budget measured from the first whole-circuit run.
-     - Still open. Measured in the whole run of commit ce9532e: about 8 s of CPU per ns of
-       running ring at tt in the whole-circuit benches, against the 0.45 s assumed, and a whole
-       run projected at about 2,000 core-minutes. The CPU time of every bench is in the README
-       (signoff/pending, sim_cost). Since a run of every bench does not fit CI's two hours on
-       eight cores, CI runs the convert bench (eight runs with the mismatch samples) and the
-       short benches, and phase, power_cycle, duty, carry and hold run in ``make full``
+     - One gate per case from held coupling nodes, a short test window, short faults, and the
+       simulation cost cut described under the first cut's review.
+     - the CPU time of every bench, recorded in the README
    * - R5
      - Per-gate errors and hold drift summed over a row's extra gates exceeded residue_carry and
        hold_leakage.
      - high
      - 0.2 LSB per gate in all and 0.25 LSB/us of hold drift at fast and 85 C.
-     - carry and hold benches, in ``make full``, and the gate_error bench in CI. residue_carry
-       missed (4, 2 and 7 LSB at tt, slow and fast) until the phase detector's start was trimmed
-       against its stop. Since then gate_error reads 1 to 2 LSB in CI, and carry reads 0 to 2
-       LSB at the corners and up to 3 LSB on the mismatch samples in ``make full``; hold has not
-       been rerun (signoff/pending)
+     - gate_error rows, residue_carry, hold_leakage
    * - R6
      - In digital carry a clear timed by the 20 MHz clock ate the next gate, and clearing the
        prescaler could advance the counter.
      - medium
-     - sample_clock clears the ring and prescaler right after ready. The counter ignores wrap edges
-       under ring_reset, and after a clear the logic takes K at the gate's rising edge, so an edge
-       from a clear is never counted in a code.
+     - sample_clock clears the ring and prescaler after the read. The prescaler's wrap stays high
+       through a clear and after it until the count passes 4 again, so a clear makes no wrap edge.
      - readout_tb (digital carry cases); the 100 kHz, 355 deg case waits for the logic bench
    * - R7
      - TSPC floating nodes lose the prescaler count in a 2 us hold at fast and 85 C.
      - medium
      - Keepers on the TSPC nodes, and the stage 0 latch closed while the ring is off.
-     - hold bench (hold_leakage)
+     - hold_leakage, prescaler_midswing
    * - R8
      - Near 360 deg the gate is low for under 0.7 ns and the next gate restarts the ring under a
        read.
      - medium
-     - blank holds the sig flop clear from the gate's fall to ready, so such a gate is skipped.
-     - blank bench at 359.8 deg (rows blank_skip, blank_gates)
+     - blank holds the sig flop clear from the gate's fall until the samplers are precharged, so
+       such a gate is skipped.
+     - blank bench at 359.0 and 359.5 deg (rows blank_skip, blank_gates)
    * - R9
      - The logic's clock ran in power-down, and no bench counted the logic's power.
      - medium
-     - The logic gates its own clock while off. Power figures add the logic from the flow's
-       netlist once it exists.
-     - rtl/huaro_sequencer.sv; power_cycle states that its figure is the analog part alone until
-       the flow exists
+     - The logic gates its own clock while off. The power figures add an estimate of the logic's
+       power until its flow exists.
+     - power_cycle (active_power, powerdown_current), with the estimate named beside the figure
    * - R10
      - Cross-coupling inverters powered while the ring is off regenerate a stage caught
        mid-transition.
      - medium
      - The cross-coupling inverters share the stage's gated rails.
-     - carry bench
+     - gate_error rows, residue_carry
+
+The analysis behind R1's change. On the first cut a gate start drew 3.3 fC from vbn and 17 fC
+from vbp at tt, which is 2.6 and 13.7 LSB of bias-current time (carry bench, run T of the first
+cut), yet five 14.4 deg gates read within 0 to 2 LSB of one 72 deg gate. The charge budget assumed
+that the ring's stage delay follows the bias current one for one. The ring is only lightly
+starved, though: its delay is set mostly by the inverter and switch stack, and a few mV on vbn or
+vbp move it by a small fraction of that. Meeting 0.05 LSB of bias-current time would have taken
+milliamps of bias for no visible change in the code. The budget that matters is the code error per
+extra gate, which the gate_error bench measures on twenty 2 ns gates against one 40 ns gate: the
+ring carries its residue, so the twenty short codes telescope and their sum differs from the long
+code by the nineteen extra starts and stops plus at most one LSB.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as at a design review, with short block runs where a claim
+needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R11
-     - After a cold start at 5 kHz and 500 mV, fast_settle ends a quarter period in and leaves the
-       coupling capacitor holding a large part of the input, which the 10 Gohm pseudo-resistor
-       takes milliseconds to remove while code_valid is already high. At 1 MHz the ripple left is
-       a few mV.
+     - One detector alone at 5 kHz and fast leads by 4.3 deg at 100 mV and 7.8 deg at 500 mV, so a
+       small cell signal against a large reference reads 3.5 deg wrong, and no bench feeds unequal
+       amplitudes.
      - high
-     - Still open. Measured on the detector alone at tt: 5 kHz, 500 mV leaves 210 mV (23.7 deg late,
-       recovering with a 9.4 ms time constant), 1 MHz, 200 mV leaves 6.7 mV (about 2 deg). The
-       sequencer must end fast_settle in steps over several periods and hold code_valid low until
-       the offset is negligible.
-     - signoff/pending (zcd_cold_start)
+     - Pending: one-way sources whose leakage is negligible at fast and 85 C, and rows on the phase
+       difference between 100 and 500 mV at 5 kHz and 1 MHz.
+     - pending (zcd_amplitude_shift)
    * - R12
-     - A stage 0 level held near the prescaler's threshold flips after the samplers have read but
-       before the ripple ends, so sampler 0 and the count disagree by 98 LSB.
-     - medium
-     - A stage 0 latch in the prescaler closes shortly after the gate's fall and feeds both the
-       toggle flops and sampler 0 (level0), so both read one decision, and the sample clock now
-       waits 2.7 to 3.3 ns for it. Still open: with stage 0 within 10 uV of the latch's threshold,
-       level0 flips 3.8 ns after the gate's fall at slow, and at fast a stage 10 uV below the
-       threshold leaves level0 low while the count has wrapped to 0. The latch needs a faster
-       hold stage.
-     - prescaler_midswing bench (row prescaler_midswing, in signoff/pending)
-   * - R13
-     - At 5 kHz the detector's high-pass shift depends on amplitude through the inverter's
-       clipped swing across the pseudo-resistor, so a fixed offset cannot correct it.
-     - medium
-     - The pseudo-resistor is specified at full output swing (12.8 Gohm at tt). Measured on the
-       detector alone at tt, 5 kHz: -1.87 deg at 100 mV against -1.75 deg at 500 mV, a
-       difference of 0.12 deg. At ff and 85 C the sink side falls to 0.41 Gohm, so the fast corner
-       is still open.
-     - signoff/pending (zcd_amplitude_shift)
-   * - R14
-     - In digital carry a cleared ring floats for up to 200 us, drifts out of its cleared state,
-       and the next gate starts from an unknown one.
+     - A stage 0 held 10 uV from the latch's threshold flipped level0 after the sample clock at
+       slow, and at fast the count wrapped while level0 settled low: sampler 0 and the count
+       disagreed by 14 to 98 LSB.
      - high
-     - sample_clock holds clear from just after ready until the next gate rises whenever
-       digital_carry is high.
-     - circuits/sample_clock.spice. The 197 us transistor case at fast and 85 C is not run yet
-       (signoff/pending, digital_carry_off_time)
-   * - R15
-     - In power-down the detector's buffer input floats and, once it drifts to mid-supply, the
-       buffer draws crowbar current.
+     - A regenerative stage 0 latch with hysteresis in its transparent path, settled with the
+       ripple within 2 ns of the gate's fall at every corner, and a sample clock that waits for it.
+     - prescaler_midswing at tt, slow and fast
+   * - R13
+     - The blank bench at 359.8 deg passed with blank tied low, because the sig edge died in the
+       self-timed clear.
      - medium
-     - The second inverter's output is clamped low while enable is low. The coupling node still
-       floats and keeps its charge.
-     - zcd_powerdown bench (row zcd_powerdown_current): every inner node started at mid-supply
+     - The bench runs 359.0 and 359.5 deg at every corner and counts gate rises between a gate's
+       fall and the next ready.
+     - blank_skip, blank_gates
+   * - R14
+     - In digital carry the clear falls after the gate has risen, with the ring already running,
+       leaving 20 to 30 ps before a count is lost.
+     - medium
+     - Pending: release the clear ahead of the gate driver, with a row that checks the count
+       against stage 0 in digital carry.
+     - pending (digital_carry_release)
+   * - R15
+     - The ring's dummy branch and the phase detector's start trim were set at tt alone.
+     - medium
+     - The error per gate is judged on the code at every corner and over mismatch at slow and
+       fast, and the gate drivers were made four times stronger so that the switches' threshold
+       asymmetry, which grows with the edge time, varies less between corners.
+     - gate_error, gate_error_mismatch_slow, gate_error_mismatch_fast
+   * - R16
+     - Active power read 614.7 uW at tt without the logic, against 600.
+     - high
+     - Power by block with the logic's estimate; the ring at 0.8 of its widths and the prescaler
+       rebuilt.
+     - active_power (power_cycle)
+   * - R17
+     - After a cold start at 5 kHz and 500 mV, 210 mV stays on a coupling node at tt while
+       code_valid is high.
+     - high
+     - Pending: fast_settle released in steps and code_valid after the offset is negligible.
+     - pending (zcd_cold_start)
+   * - R18
+     - digital_carry changed between reads clears the ring at once while the next code is still
+       referenced to the old capture.
+     - medium
+     - Pending: drop one read on any change of digital_carry.
+     - pending (digital_carry_change)
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After a cold start at 5 kHz, fast_settle ends a quarter period in and leaves the coupling
+       capacitor holding a large part of the input while code_valid is high. Measured on the
+       detector alone at tt: 210 mV left at 5 kHz and 500 mV, 6.7 mV at 1 MHz and 200 mV.
+     - high
+     - Pending, as R17.
+     - pending (zcd_cold_start)
+   * - C2
+     - A stage 0 level near the buffer's threshold flips after the samplers have read but before
+       the ripple ends, so sampler 0 and the count disagree by 98 LSB.
+     - medium
+     - As R12.
+     - prescaler_midswing
+   * - C3
+     - At 5 kHz the detector's high-pass shift depends on amplitude through the inverter's clipped
+       swing across the pseudo-resistor (-1.87 deg at 100 mV against -1.75 deg at 500 mV at tt).
+     - medium
+     - Pending, as R11.
+     - pending (zcd_amplitude_shift)
+   * - C4
+     - In digital carry a cleared ring floats for up to 200 us and the next gate starts from an
+       unknown state.
+     - high
+     - sample_clock holds clear from after the read until the next gate rises whenever
+       digital_carry is high.
+     - circuits/sample_clock.spice; the 197 us transistor case is pending
+       (digital_carry_off_time)
+   * - C5
+     - In power-down the detector's buffer input floats and, once at mid-supply, draws crowbar
+       current.
+     - medium
+     - The second inverter's output is clamped low while enable is low.
+     - zcd_powerdown_current
+
+Review of the revised plan
+--------------------------
+
+After the first cut the plan was revised (simulation cost, detector budget, order of work) and
+read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 32 18
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A third of the first cut's cost still leaves 490 to 620 core-minutes for the
+       specification's ring time, so CI lands at its limit.
+     - A quarter at least, a fifth the aim, and a fallback that lists any bench kept out of CI.
+     - README, simulation cost
+   * - P2
+     - Settling within 0.1 deg after a cold start cannot meet zcd_startup's 100 us.
+     - zcd_startup keeps its duty-window definition; the phase criterion goes into own rows.
+     - pending (zcd_cold_start)
+   * - P3
+     - A 3 ms run from the trip point hides the detector's settled offset.
+     - Each detector starts at its balance point, and the drift at the run's end is held.
+     - pending (zcd_amplitude_shift)
+   * - P4
+     - The charge-based bias rows read 4.8 and 24.6 LSB per line while the code moved 0 to 2 LSB.
+     - The per-gate budget is judged on the code.
+     - gate_error rows
+   * - P5
+     - A model fed from block runs at another trtol disagrees with the whole circuit by more than
+       its 10 LSB row.
+     - The model's block runs use the whole-circuit decks' method and tolerances.
+     - pending (model_bench)
+
+Review of the changed sampler, prescaler and sample clock
+---------------------------------------------------------
+
+Before the nine-device sampler, the new stage 0 latch and the new sample clock timing were built,
+the specification and the changed plan went to a reviewer who had no part in the change. It sized
+stand-in circuits of its own and ran them in ngspice where a case needed numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - An RC delay whose capacitor also discharges through its resistor misses short gates: after a
+       2 ns gate the node fell only to 0.65 V, and with fast passives sample rose 0.4 ns after the
+       fall.
+     - high
+     - The resistor is in the charging path only, and the delay node resets within a gate delay or
+       two of the gate rising.
+     - gate_error (2 ns gates at every corner), prescaler_midswing
+   * - A2
+     - With sample falling only after the next gate has started, every restart drives latched
+       sampler inputs, which slow the first transitions by about 8 ps at fast (0.35 LSB per gate).
+     - high
+     - sample falls 0.5 to 1 ns after ready, and blank holds until then, so every gate starts with
+       the samplers precharged.
+     - gate_error rows
+   * - A3
+     - A held stage 0 that drifts back across the latch's threshold during a 2 us hold makes level0
+       fall when the latch reopens and rise again as the ring restarts, counting one period twice.
+     - medium
+     - Hysteresis in the latch's transparent path, and both reset device kinds kept on every ring
+       node so that the held nodes' leakage stays balanced.
+     - prescaler drift case (prescaler_midswing bench)
+   * - A4
+     - A digital-carry clear that drops q2 makes a wrap edge and advances the counter by 112 LSB.
+     - medium
+     - Wrong for this prescaler: its wrap is held high through a clear and after it until q2 rises
+       and falls again, so a clear makes no wrap edge. A short prescaler run with a clear at a
+       count of 6 confirmed it.
+     - prescaler bench cases
+   * - A5
+     - In digital carry blank ended at ready while clear came later, so a sig edge in between
+       started a gate that was not cleared.
+     - medium
+     - blank holds until the samplers are precharged and, in digital carry, until clear has been
+       applied.
+     - circuits/sample_clock.spice; the logic bench case at 400 kHz and 359.4 deg is pending
+   * - A6
+     - A quarter of the first cut's CPU per ns still does not fit the specification's ring time
+       into 400 core-minutes.
+     - medium
+     - Benches trimmed to the ring time their case needs (a 50 ns test window, power_cycle's read
+       count), and the shortfall stated in the README.
+     - README, simulation cost
+   * - A7
+     - A 0.3% ring period error is 31 LSB at fast on a 90 deg gate, more than the model's 10 LSB
+       agreement row allows.
+     - medium
+     - The settings kept read the period within 0.05% of the reference. The model's block runs
+       will use the whole-circuit method and tolerances (as P5).
+     - pending (model_bench)
+   * - A8
+     - The stated sample window (2.5 to 3 ns) was narrower than the spread of RC delays against
+       inverter delays.
+     - low
+     - The measured window is stated in the sample clock's description and in the README.
+     - blank bench (sample_delay_ns, ready_delay_ns, sample_end_ns)
+
+The reviewer also found these to hold: a stage held 10 uV from the threshold resolves in about
+0.44 ns, alternate gates are skipped cleanly near 360 deg, about 11 gate delays separate ready from
+precharge when a sig edge comes just after ready, and the ring reset's junction asymmetry is under
+1% of a node's load.

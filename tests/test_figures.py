@@ -54,6 +54,18 @@ class ConvertTest(unittest.TestCase):
         result = figures.convert(dict(self.base, gate_code=6250, test_code=5000))
         self.assertAlmostEqual(result["error_deg"], 45.0)
 
+    def test_lsb(self):
+        self.assertAlmostEqual(figures.convert(dict(self.base, gate_code=6250))["lsb_ps"], 40.0)
+
+    def test_words(self):
+        text = figures.describe(dict(self.base, gate_code=6275))
+        self.assertIn("code 6275", text)
+        self.assertIn("40.0 ps", text)
+        self.assertIn("90.360 deg", text)
+        self.assertIn("+0.360 deg", text)
+        low = figures.describe(dict(self.base, gate_code=6225))
+        self.assertIn("-0.360 deg", low)
+
     def test_zero_test_code_fails(self):
         with self.assertRaises(figures.ReadingError):
             figures.convert(dict(self.base, gate_code=6250, test_code=0))
@@ -120,19 +132,109 @@ class SpreadTest(unittest.TestCase):
             figures.carry({"short_code0": 1000})
 
 
+class GateErrorTest(unittest.TestCase):
+    def readings(self, short, long_code):
+        values = {f"short_code{index}": code for index, code in enumerate(short)}
+        values["long_code"] = long_code
+        return values
+
+    def test_error_per_extra_gate_both_signs(self):
+        # twenty gates of 57 LSB sum to 1140; nineteen extra gate events
+        high = figures.gate_error(self.readings([57] * 20, 1140 - 19))
+        low = figures.gate_error(self.readings([57] * 20, 1140 + 38))
+        self.assertAlmostEqual(high["error_lsb"], 1.0)
+        self.assertAlmostEqual(high["difference_lsb"], 19)
+        self.assertAlmostEqual(low["error_lsb"], 2.0)
+        self.assertAlmostEqual(low["difference_lsb"], -38)
+
+    def test_residue_carried_between_gates(self):
+        # codes that alternate 56 and 58 still telescope to the same sum
+        result = figures.gate_error(self.readings([56, 58] * 10, 1140))
+        self.assertAlmostEqual(result["error_lsb"], 0.0)
+
+    def test_missing_long_gate_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.gate_error({f"short_code{index}": 57 for index in range(20)})
+
+    def test_one_short_gate_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.gate_error(self.readings([57], 57))
+
+
 class PowerTest(unittest.TestCase):
-    base = {"vdd_v": 1.2, "active_current_a": 400e-6, "powerdown_current_a": 1.5e-6,
-            "enable_s": 10e-6, "valid_s": 13e-6}
+    # 100 uA in the ring and 10 uA in each other block at 1.2 V, 1 nA of leakage in each
+    def readings(self, **changes):
+        values = {"vdd_v": 1.2, "logic_active_uw": 50, "logic_leakage_ua": 0.4,
+                  "enable_s": 10e-6, "valid_s": 13e-6}
+        for block in figures.BLOCKS:
+            values[f"active_{block}"] = 100e-6 if block == "ring" else 10e-6
+            values[f"down_{block}"] = 1e-9
+        values.update(changes)
+        return values
 
     def test_figures(self):
-        result = figures.power_cycle(self.base)
-        self.assertAlmostEqual(result["active_uw"], 480.0)
-        self.assertAlmostEqual(result["powerdown_ua"], 1.5)
+        result = figures.power_cycle(self.readings())
+        self.assertAlmostEqual(result["active_ring_uw"], 120.0)
+        self.assertAlmostEqual(result["active_bias_uw"], 12.0)
+        self.assertAlmostEqual(result["active_uw"], 120.0 + 6 * 12.0 + 50)
+        self.assertAlmostEqual(result["powerdown_ua"], 7e-3 + 0.4)
         self.assertAlmostEqual(result["valid_us"], 3.0)
+
+    def test_every_block_counts(self):
+        for block in figures.BLOCKS:
+            with self.subTest(block=block):
+                base = figures.power_cycle(self.readings())["active_uw"]
+                more = figures.power_cycle(self.readings(**{f"active_{block}": 60e-6}))["active_uw"]
+                self.assertAlmostEqual(more - base, 1.2 * (60 - (100 if block == "ring" else 10)))
 
     def test_valid_before_enable_fails(self):
         with self.assertRaises(figures.ReadingError):
-            figures.power_cycle(dict(self.base, valid_s=9e-6))
+            figures.power_cycle(self.readings(valid_s=9e-6))
+
+    def test_missing_block_fails(self):
+        values = self.readings()
+        del values["active_samplers"]
+        with self.assertRaises(figures.ReadingError):
+            figures.power_cycle(values)
+
+    def test_negative_logic_estimate_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.power_cycle(self.readings(logic_active_uw=-5))
+
+
+class CostTest(unittest.TestCase):
+    def text(self, marks=(1000, 1300, 2000, 3500), total=4000, instances=3, ring_ns=20):
+        lines = [f"   12 : n.x{index}.nsg13_lv_nmos d g s b model" for index in range(instances)]
+        lines += ["   13 : r.x1.r1 a b 1k", "cost_window_start"]
+        lines += [f"Transient iterations = {mark}" for mark in marks]
+        lines += ["cost_window_end", f"Transient iterations = {total}",
+                  "Transient load time = 2.0", f"ring_ns = {ring_ns}"]
+        return "\n".join(lines)
+
+    def test_known_cost(self):
+        # (300 + 1500) iterations over 20 ns of ring, three PSP instances
+        result = figures.cost(self.text())
+        self.assertAlmostEqual(result["iterations_per_ns"], 90.0)
+        self.assertEqual(result["psp_instances"], 3)
+        self.assertAlmostEqual(result["cost"], 270.0)
+        self.assertAlmostEqual(result["load_ms_per_iteration"], 0.5)
+
+    def test_windows_not_swapped(self):
+        # the idle stretch between the windows is not counted
+        result = figures.cost(self.text(marks=(1000, 1100, 3000, 3100)))
+        self.assertAlmostEqual(result["iterations_per_ns"], 10.0)
+
+    def test_missing_mark_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.cost(self.text(marks=(1000, 1300, 2000)))
+
+    def test_no_instances_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.cost(self.text(instances=0))
+
+    def test_garbled_log_fails(self):
+        with self.assertRaises(figures.ReadingError):
+            figures.cost("Transient iterations = 12\nring_ns = 20\n")
 
 
 class CommandTest(unittest.TestCase):
@@ -150,6 +252,20 @@ class CommandTest(unittest.TestCase):
                                      test_code=2500, gate_code=6275))
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("error_deg = 0.36", result.stdout)
+
+    def test_describe_command(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.log")
+            with open(path, "w") as handle:
+                handle.write(log(window_s=1e-7, frequency_hz=1e6, applied_deg=90, test_code=2500,
+                                 gate_code=6275))
+            result = subprocess.run([sys.executable, SCRIPT, "describe", path],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("90.360 deg", result.stdout)
+            missing = subprocess.run([sys.executable, SCRIPT, "describe", path + ".none"],
+                                     capture_output=True, text=True)
+            self.assertNotEqual(missing.returncode, 0)
 
     def test_missing_log_fails(self):
         self.assertNotEqual(self.run_script(None).returncode, 0)

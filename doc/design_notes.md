@@ -157,32 +157,42 @@ detector's delays. Since the trim the carry bench reads 0, 2 and 2 LSB at tt, sl
 ## Simulation cost and CI
 
 **A whole run longer than CI.** The plan assumed 0.45 s of CPU per ns of running ring. The whole
-circuit takes about 7 s at tt, so a run of every transistor bench needs about 2,000 core-minutes,
-and the phase bench alone about two hours at tt. CI stopped at its two-hour limit with that run
-unfinished. A profile of 40 ns of running ring in the carry deck at tt (perf, 305 s) shows where
-the time goes: each Newton iteration loads the converter's 420 or so PSP devices in about 6.5 ms,
-75% of it inside the model's own evaluation, and a running ring needs about 180 accepted steps
-per ns with 27% of the steps rejected and 4.7 iterations for each accepted one.
+circuit took about 7 s at tt, so a run of every transistor bench needed about 2,000 core-minutes,
+and CI's two hours held only part of the benches. A profile showed the time going into the PSP
+model's evaluation, about 8 us per instance and Newton iteration, paid by every device on every
+iteration whether it switches or not.
 
-Looser tolerances were tried on the same 40 ns gate, in scratch copies of the carry deck run by
-hand with ngspice on the circuits of ce9532e, where the code is 1158 with the defaults.
-reltol = 2e-3 and 5e-3 cut the iterations by 18% and 38% but read 1151 and 1139, because the
-simulated ring frequency moves by 0.6% and 1.6%. Trapezoidal integration read 1161 for the same
-work, and a larger vntol and abstol changed nothing. We keep ngspice's defaults with gear
-integration, because a shift of 0.6 to 1.6% in the ring frequency is too close to the 1% of the
-test-gain row to be ignored.
+**Where the iterations come from.** On the cost bench (one 4 ns and one 16 ns gate of the tdc with
+ring_bias and the logic, at tt) the first cut needed 948 Newton iterations per ns of running ring
+with gear at the default tolerances, and its ring period came out 0.59% long against a gear run at
+reltol 1e-4. We ran scratch copies of that deck by hand with one setting changed at a time:
 
-CI now runs the convert bench (three corners and five mismatch samples, about an hour on eight
-cores), the gate_error bench and the short benches, and `make full` runs the rest. The rows of phase, power_cycle, duty,
-carry and hold stand in signoff/pending until the simulation cost comes down. The cost is the
-device count times the ring's activity, so the way down is fewer devices in the blocks that sit
-on the running ring's time steps (samplers, prescaler, phase detector) and fewer runs, not the
-simulator's tolerances.
+| Setting | Iterations per ns | Period against reltol 1e-4 | Codes (reference 116, 465) |
+|---|---|---|---|
+| gear (first cut) | 948 | +0.59% | 116, 462 |
+| gear, reltol 1e-4 (reference) | 1913 | 0 | 116, 465 |
+| gear, xtrtol 7 | 598 | +2.4% | 113, 454 |
+| gear maxord 4 or 6, xtrtol 7 | 570 | +2.4% | 113, 454 |
+| trap, xtrtol 7 | 399 | +1.85% | 114, 457 |
+| trap, abstol 1e-10, vntol 1e-5, xtrtol 2 | 604 | +0.60% | 116, 462 |
+| trap, xmu 0.45, abstol 1e-10, vntol 1e-5 | 726 | +0.05% | 116, 465 |
+| trap, xmu 0.4, abstol 1e-10, vntol 1e-5, xtrtol 2 | 575 | +0.01% | 116, 465 |
+| the same with reltol 2e-3 | 460 | +0.28% | 116, 464 |
+| trap, xmu 0.35, xtrtol 3 | 544 | -0.32% | 117, 467 |
+| trap, xmu 0.3, xtrtol 4 | 459 | -0.75% | 118, 469 |
 
-**The step collapse again.** A scratch gate_error run with a 2 ns step limit stopped at 2.3 us, at a
-sig edge, with a step of 2.5e-21 and the cause unrecorded, as the convert deck once did at a
-detector's edge. The gate_error bench therefore limits its step to 0.2 ns, as the whole-circuit
-benches do; the cause inside ngspice is still not known.
+Trapezoidal integration lengthens a ring's simulated period as its step grows, and xmu below 0.5
+adds damping that shortens it. At xmu 0.4 and twice the XSPICE truncation tolerance the two cancel
+on this ring, so we keep that setting only because it was checked against the reference at every
+corner on the final circuits (the cancellation could have depended on the step, which differs
+between corners). Removing the samplers, the prescaler and the sample clock from the deck moved
+the iterations by under 10%, and neither extra capacitance on the ring's gated rails nor removing
+its cross-coupling moved them at all: the ring's own stage edges set the step. What remains is the
+number of PSP instances, which every iteration pays for.
+
+**A step limit paid through idle time.** The whole-circuit benches limit the step to 0.2 ns because
+ngspice once stepped into a detector edge and collapsed its step. That costs about 11 iterations per
+ns where nothing moves, which in the power_cycle bench (6.8 us) is about a fifth of its work.
 
 ## Power
 
