@@ -2,15 +2,16 @@ prescaler with stage 0 caught mid-swing as the gate falls
 * written by tools/prescaler_decks.py; edit that script, not this deck
 .param half={vdd > 1.25 ? 192p : (vdd < 1.15 ? 357p : 250p)}
 .param hold=0.6
+.param drift=0
 Vdd vdd 0 {vdd}
 Vhalf half_node 0 {half}
 
 * ring stage 0, gate and clear
-Vgate gate_source 0 pwl({0.0000n+0.00*half} {0*vdd} {3.5400n+0.00*half} {0*vdd} {3.5800n+0.00*half} {1*vdd} {3.5850n+14.30*half} {1*vdd} {3.6250n+14.30*half} {0*vdd})
+Vgate gate_source 0 pwl({0.0000n+0.00*half} {0} {3.5400n+0.00*half} {0} {3.5800n+0.00*half} {vdd} {3.5850n+14.30*half} {vdd} {3.6250n+14.30*half} {0} {2003.6250n+14.30*half} {0} {2003.6650n+14.30*half} {vdd} {2003.7150n+16.60*half} {vdd} {2003.7550n+16.60*half} {0})
 Rgate gate_source gate 200
-Vreset reset_source 0 pwl({0.0000n+0.00*half} {1*vdd} {2.5000n+0.00*half} {1*vdd} {2.5400n+0.00*half} {0*vdd})
+Vreset reset_source 0 pwl({0.0000n+0.00*half} {vdd} {2.5000n+0.00*half} {vdd} {2.5400n+0.00*half} {0})
 Rreset reset_source reset 200
-Vstage stage_source 0 pwl({0.0000n+0.00*half} {0*vdd} {3.5800n+0.30*half} {0*vdd} {3.6300n+0.30*half} {1*vdd} {3.5800n+1.30*half} {1*vdd} {3.6300n+1.30*half} {0*vdd} {3.5800n+2.30*half} {0*vdd} {3.6300n+2.30*half} {1*vdd} {3.5800n+3.30*half} {1*vdd} {3.6300n+3.30*half} {0*vdd} {3.5800n+4.30*half} {0*vdd} {3.6300n+4.30*half} {1*vdd} {3.5800n+5.30*half} {1*vdd} {3.6300n+5.30*half} {0*vdd} {3.5800n+6.30*half} {0*vdd} {3.6300n+6.30*half} {1*vdd} {3.5800n+7.30*half} {1*vdd} {3.6300n+7.30*half} {0*vdd} {3.5800n+8.30*half} {0*vdd} {3.6300n+8.30*half} {1*vdd} {3.5800n+9.30*half} {1*vdd} {3.6300n+9.30*half} {0*vdd} {3.5800n+10.30*half} {0*vdd} {3.6300n+10.30*half} {1*vdd} {3.5800n+11.30*half} {1*vdd} {3.6300n+11.30*half} {0*vdd} {3.5800n+12.30*half} {0*vdd} {3.6300n+12.30*half} {1*vdd} {3.5800n+13.30*half} {1*vdd} {3.6300n+13.30*half} {0*vdd} {3.6050n+14.30*half} {hold})
+Vstage stage_source 0 pwl({0.0000n+0.00*half} {0} {3.5800n+0.30*half} {0} {3.6300n+0.30*half} {vdd} {3.5800n+1.30*half} {vdd} {3.6300n+1.30*half} {0} {3.5800n+2.30*half} {0} {3.6300n+2.30*half} {vdd} {3.5800n+3.30*half} {vdd} {3.6300n+3.30*half} {0} {3.5800n+4.30*half} {0} {3.6300n+4.30*half} {vdd} {3.5800n+5.30*half} {vdd} {3.6300n+5.30*half} {0} {3.5800n+6.30*half} {0} {3.6300n+6.30*half} {vdd} {3.5800n+7.30*half} {vdd} {3.6300n+7.30*half} {0} {3.5800n+8.30*half} {0} {3.6300n+8.30*half} {vdd} {3.5800n+9.30*half} {vdd} {3.6300n+9.30*half} {0} {3.5800n+10.30*half} {0} {3.6300n+10.30*half} {vdd} {3.5800n+11.30*half} {vdd} {3.6300n+11.30*half} {0} {3.5800n+12.30*half} {0} {3.6300n+12.30*half} {vdd} {3.5800n+13.30*half} {vdd} {3.6300n+13.30*half} {0} {3.6050n+14.30*half} {hold} {9.6250n+14.30*half} {hold} {2002.6250n+14.30*half} {hold - drift/2} {2003.6650n+14.30*half} {hold - drift/2} {2003.7150n+14.30*half} {vdd} {2003.6650n+15.30*half} {vdd} {2003.7150n+15.30*half} {0} {2003.6650n+16.30*half} {0} {2003.7150n+16.30*half} {vdd})
 Estage stage_n_source 0 vol='v(vdd) - v(stage_source)'
 Rstage_p stage_source stage_p 500
 Rstage_n stage_n_source stage_n 500
@@ -32,6 +33,9 @@ let stop = 0
 let fall = 0
 let sample = 0
 let late = 0
+let restart = 0
+let finish = 0
+let end_hold = 0
 let low = 0.2
 let high = 1.0
 let middle = 0
@@ -48,12 +52,28 @@ let offsets[0] = 1e-3
 let offsets[1] = 1e-5
 let offsets[2] = -1e-5
 let offsets[3] = -1e-3
+let drift_errors = 0
+let drifts = vector(4)
+let drifts[0] = 0.3
+let drifts[1] = 0.3
+let drifts[2] = -0.3
+let drifts[3] = -0.3
+let sides = vector(4)
+let sides[0] = 1e-3
+let sides[1] = -1e-3
+let sides[2] = 1e-3
+let sides[3] = -1e-3
+let shift = 0
+let decided = 0
 let k = 0
 tran 1p 2p
 let stop = 10.1250e-9 + 14.30 * v(half_node)[0]
 let fall = 3.6050e-9 + 14.30 * v(half_node)[0]
-let sample = fall + 2.6e-9
+let sample = fall + 2.0e-9
 let late = fall + 6.0e-9
+let restart = 2003.6250e-9 + 14.30 * v(half_node)[0]
+let finish = 2009.7550e-9 + 16.60 * v(half_node)[0]
+let end_hold = finish + 0.5e-9
 
 * stage 0 level at which level0 ends high, however late
 repeat 18
@@ -71,7 +91,7 @@ end
 let threshold = (low + high) / 2
 echo threshold_v = $&threshold
 
-* either side of it: level0 settled and the count agreeing with it before the sample clock
+* either side of it: level0 settled and the count agreeing with it at the read point
 repeat 4
   let offset = offsets[k]
   let level = threshold + offset
@@ -128,5 +148,67 @@ let worst_settle_ns = worst_settle * 1e9
 echo midswing_errors = $&errors
 echo midswing_settle_ns = $&worst_settle_ns
 echo midswing_level0_swing = $&worst_level
+
+* The hold runs limit the step to 1 ns to keep 2 us cheap. That moves the threshold by up to
+* 13 mV, so it is searched again with the same limit before the cases either side of it.
+let low = 0.2
+let high = 1.0
+repeat 18
+  let middle = (low + high) / 2
+  alterparam hold = $&middle
+  reset
+  tran 5p $&stop 0 1n
+  meas tran final find v(level0) at=$&late
+  if final gt v(vdd)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let threshold = (low + high) / 2
+echo threshold_hold_v = $&threshold
+
+* 1 mV either side, held 2 us while stage 0 drifts 300 mV back (positive) or on, then
+* the frozen edge and one more period: the count must end at 1 with level0 high
+let k = 0
+repeat 4
+  let offset = sides[k]
+  let shift = drifts[k]
+  let level = threshold + offset
+  alterparam hold = $&level
+  alterparam drift = $&shift
+  reset
+  tran 5p $&end_hold 0 1n
+  let half = v(vdd)[0] / 2
+  let count = (v(q0) gt half) + 2 * (v(q1) gt half) + 4 * (v(q2) gt half)
+  let count_b = (v(q0_b) lt half) + 2 * (v(q1_b) lt half) + 4 * (v(q2_b) lt half)
+  let held = -1
+  let count_end = -1
+  let count_b_end = -1
+  let level_end = 0
+  meas tran held find count at=$&restart
+  meas tran count_end find count at=$&finish
+  meas tran count_b_end find count_b at=$&finish
+  meas tran level_end find v(level0) at=$&finish
+  let decided = 7
+  if offset gt 0
+    let decided = 0
+  end
+  if held ne decided
+    let drift_errors = drift_errors + 1
+  end
+  if count_end ne 1
+    let drift_errors = drift_errors + 1
+  end
+  if count_b_end ne 1
+    let drift_errors = drift_errors + 1
+  end
+  if level_end lt half
+    let drift_errors = drift_errors + 1
+  end
+  echo drift $&offset by $&shift held $&held count $&count_end count_b $&count_b_end
+  let k = k + 1
+end
+echo drift_errors = $&drift_errors
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/prescaler_midswing.sp, the prescaler with stage 0 caught mid-swing as the gate falls.
+"""Writes benches/prescaler_midswing.sp: stage 0 caught mid-swing as the gate falls, then held.
 
 Stage 0 is modelled as a ring that advances only while the gate is high and keeps its
 level while the gate is low. Times are kept as A + B*half, so one deck serves every
@@ -7,16 +7,18 @@ corner at the ring's own half period.
 """
 from pathlib import Path
 
-EDGE = 0.05   # ns, ring output edge
-SAMPLE = 2.6  # ns, earliest sample clock after the gate falls (fast corner)
-LATE = 6.0    # ns, where the settled level0 is read
+EDGE = 0.05    # ns, ring output edge
+SAMPLE = 2.0   # ns, where level0 and the count must be settled after the gate falls
+LATE = 6.0     # ns, where the settled level0 is read
+HOLD = 2000.0  # ns, gate low between the mid-swing stop and the restart
+DRIFT = 0.3    # V, differential drift of the held stage 0 over the hold
 HERE = Path(__file__).resolve().parent.parent / "benches"
 
 
 class Stimulus:
     def __init__(self):
         self.a, self.b = 1.0, 0.0
-        self.gate, self.reset, self.stage = [(0, 0, 0)], [(0, 0, 1)], [(0, 0, 0)]
+        self.gate, self.reset, self.stage = [(0, 0, "0")], [(0, 0, "vdd")], [(0, 0, "0")]
         self.level = 0
 
     def wait(self, ns=0.0, halves=0.0):
@@ -27,9 +29,16 @@ class Stimulus:
         trace.append((self.a, self.b, value))
 
     def ramp(self, trace, value, ns=0.04):
-        self.mark(trace, 1 - value)
+        self.mark(trace, "vdd" if value == 0 else "0")
         self.wait(ns=ns)
-        self.mark(trace, value)
+        self.mark(trace, "vdd" if value else "0")
+
+    def toggle(self):
+        """One stage-0 edge, starting now."""
+        self.mark(self.stage, "vdd" if self.level else "0")
+        self.wait(ns=EDGE)
+        self.level ^= 1
+        self.mark(self.stage, "vdd" if self.level else "0")
 
     def run_edges(self, edges):
         """Gate up, then `edges` stage-0 edges half a ring period apart."""
@@ -38,36 +47,61 @@ class Stimulus:
         for number in range(edges):
             if number:
                 self.wait(ns=-EDGE, halves=1.0)
-            self.mark(self.stage, self.level)
-            self.wait(ns=EDGE)
-            self.level ^= 1
-            self.mark(self.stage, self.level)
+            self.toggle()
 
 
 def pwl(trace):
-    return "pwl(" + " ".join(f"{{{a:.4f}n+{b:.2f}*half}} {{{v}*vdd}}" for a, b, v in trace) + ")"
+    return "pwl(" + " ".join(f"{{{a:.4f}n+{b:.2f}*half}} {{{v}}}" for a, b, v in trace) + ")"
+
+
+def at(point):
+    return f"{point[0]:.4f}e-9 + {point[1]:.2f} * v(half_node)[0]"
 
 
 def write_midswing():
-    """Seven counts, then stage 0 frozen part-way through the next rising edge as the gate falls."""
+    """Seven counts, then stage 0 frozen part-way through the next rising edge as the gate falls.
+
+    After the mid-swing read the gate stays low for HOLD while stage 0 drifts by `drift`, then
+    the ring restarts, finishes the frozen edge and makes one more period.
+    """
     stim = Stimulus()
     stim.wait(ns=1.5)
     stim.ramp(stim.reset, 0)
     stim.wait(ns=1.0)
     stim.run_edges(14)
     stim.wait(ns=-EDGE, halves=1.0)
-    points = pwl(stim.stage)[:-1]
-    start = (stim.a, stim.b)
     stim.wait(ns=EDGE / 2)
-    points += f" {{{stim.a:.4f}n+{stim.b:.2f}*half}} {{hold}})"
+    stim.mark(stim.stage, "hold")
     stim.wait(ns=-0.02)
     stim.ramp(stim.gate, 0)
     fall = (stim.a - 0.02, stim.b)
     end = (stim.a + LATE + 0.5, stim.b)
+
+    # held, drifting, then restarted
+    stim.wait(ns=LATE)
+    stim.mark(stim.stage, "hold")
+    stim.wait(ns=HOLD - LATE - 1.0)
+    stim.mark(stim.stage, "hold - drift/2")
+    stim.wait(ns=1.0)
+    restart = (stim.a, stim.b)
+    stim.ramp(stim.gate, 1)
+    stim.mark(stim.stage, "hold - drift/2")
+    stim.wait(ns=EDGE)
+    stim.mark(stim.stage, "vdd")
+    stim.level = 1
+    stim.wait(ns=-EDGE, halves=1.0)
+    stim.toggle()
+    stim.wait(ns=-EDGE, halves=1.0)
+    stim.toggle()
+    stim.wait(halves=0.3)
+    stim.ramp(stim.gate, 0)
+    finish = (stim.a + LATE, stim.b)
+
     text = f"""prescaler with stage 0 caught mid-swing as the gate falls
 * written by tools/prescaler_decks.py; edit that script, not this deck
 .param half={{vdd > 1.25 ? 192p : (vdd < 1.15 ? 357p : 250p)}}
 .param hold=0.6
+.param drift=0
 Vdd vdd 0 {{vdd}}
 Vhalf half_node 0 {{half}}
 
@@ -76,7 +110,7 @@ Vgate gate_source 0 {pwl(stim.gate)}
 Rgate gate_source gate 200
 Vreset reset_source 0 {pwl(stim.reset)}
 Rreset reset_source reset 200
-Vstage stage_source 0 {points}
+Vstage stage_source 0 {pwl(stim.stage)}
 Estage stage_n_source 0 vol='v(vdd) - v(stage_source)'
 Rstage_p stage_source stage_p 500
 Rstage_n stage_n_source stage_n 500
@@ -98,6 +132,9 @@ let stop = 0
 let fall = 0
 let sample = 0
 let late = 0
+let restart = 0
+let finish = 0
+let end_hold = 0
 let low = 0.2
 let high = 1.0
 let middle = 0
@@ -114,12 +151,28 @@ let offsets[0] = 1e-3
 let offsets[1] = 1e-5
 let offsets[2] = -1e-5
 let offsets[3] = -1e-3
+let drift_errors = 0
+let drifts = vector(4)
+let drifts[0] = {DRIFT}
+let drifts[1] = {DRIFT}
+let drifts[2] = -{DRIFT}
+let drifts[3] = -{DRIFT}
+let sides = vector(4)
+let sides[0] = 1e-3
+let sides[1] = -1e-3
+let sides[2] = 1e-3
+let sides[3] = -1e-3
+let shift = 0
+let decided = 0
 let k = 0
 tran 1p 2p
-let stop = {end[0]:.4f}e-9 + {end[1]:.2f} * v(half_node)[0]
-let fall = {fall[0]:.4f}e-9 + {fall[1]:.2f} * v(half_node)[0]
+let stop = {at(end)}
+let fall = {at(fall)}
 let sample = fall + {SAMPLE}e-9
 let late = fall + {LATE}e-9
+let restart = {at(restart)}
+let finish = {at(finish)}
+let end_hold = finish + 0.5e-9
 
 * stage 0 level at which level0 ends high, however late
 repeat 18
@@ -137,7 +190,7 @@ end
 let threshold = (low + high) / 2
 echo threshold_v = $&threshold
 
-* either side of it: level0 settled and the count agreeing with it before the sample clock
+* either side of it: level0 settled and the count agreeing with it at the read point
 repeat 4
   let offset = offsets[k]
   let level = threshold + offset
@@ -194,6 +247,68 @@ let worst_settle_ns = worst_settle * 1e9
 echo midswing_errors = $&errors
 echo midswing_settle_ns = $&worst_settle_ns
 echo midswing_level0_swing = $&worst_level
+
+* The hold runs limit the step to 1 ns to keep 2 us cheap. That moves the threshold by up to
+* 13 mV, so it is searched again with the same limit before the cases either side of it.
+let low = 0.2
+let high = 1.0
+repeat 18
+  let middle = (low + high) / 2
+  alterparam hold = $&middle
+  reset
+  tran 5p $&stop 0 1n
+  meas tran final find v(level0) at=$&late
+  if final gt v(vdd)[0] / 2
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let threshold = (low + high) / 2
+echo threshold_hold_v = $&threshold
+
+* 1 mV either side, held {HOLD / 1000:g} us while stage 0 drifts {DRIFT * 1000:g} mV back (positive) or on, then
+* the frozen edge and one more period: the count must end at 1 with level0 high
+let k = 0
+repeat 4
+  let offset = sides[k]
+  let shift = drifts[k]
+  let level = threshold + offset
+  alterparam hold = $&level
+  alterparam drift = $&shift
+  reset
+  tran 5p $&end_hold 0 1n
+  let half = v(vdd)[0] / 2
+  let count = (v(q0) gt half) + 2 * (v(q1) gt half) + 4 * (v(q2) gt half)
+  let count_b = (v(q0_b) lt half) + 2 * (v(q1_b) lt half) + 4 * (v(q2_b) lt half)
+  let held = -1
+  let count_end = -1
+  let count_b_end = -1
+  let level_end = 0
+  meas tran held find count at=$&restart
+  meas tran count_end find count at=$&finish
+  meas tran count_b_end find count_b at=$&finish
+  meas tran level_end find v(level0) at=$&finish
+  let decided = 7
+  if offset gt 0
+    let decided = 0
+  end
+  if held ne decided
+    let drift_errors = drift_errors + 1
+  end
+  if count_end ne 1
+    let drift_errors = drift_errors + 1
+  end
+  if count_b_end ne 1
+    let drift_errors = drift_errors + 1
+  end
+  if level_end lt half
+    let drift_errors = drift_errors + 1
+  end
+  echo drift $&offset by $&shift held $&held count $&count_end count_b $&count_b_end
+  let k = k + 1
+end
+echo drift_errors = $&drift_errors
 .endc
 .end
 """

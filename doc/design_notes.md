@@ -19,8 +19,10 @@ shows a gate every other period with none started under a read.
 
 **Output drive.** The ring's gate switches load gate with about 0.6 pF and gate_b with about
 1.5 pF. The first output stage (10 um PMOS) gave edges of several hundred ps. It is now a tapered
-chain of four stages for gate and three for gate_b, with 45 ps and 41 ps edges at tt, and gate_b
-leads gate by about 15 ps at both edges.
+chain of four stages for gate and three for gate_b. The first taper gave 45 ps and 41 ps edges at
+tt, which let the switches' threshold asymmetry move the error per gate by 18 ps between corners
+(see Prescaler and sample clock, error per gate over corners), so the taper is now four times as
+wide for the same device count.
 
 ## Zero-crossing detector
 
@@ -107,9 +109,11 @@ their order.
 **Sampler cost.** The first sampler had 46 devices (a StrongARM latch, an SR latch, a stop latch
 and a self-timed strobe), and ten of them were half of the converter's devices. Since the sample
 clock stays high until the next gate, the comparator needs no stop: once regenerated it draws no
-current. The sampler is now a 17-device StrongARM latch with a NAND set-reset latch. The lean sampler cut a 100 ns gate
-of the tdc alone from 536 s to 440 s of CPU at tt (speed study runs, default tolerances). Most of
-the time is still spent loading the devices' models (90% of it in a run with `rusage all`).
+current. A 17-device StrongARM latch with a NAND set-reset latch followed. The logic captures at
+ready, while the sample clock is still high, so the set-reset latch only ever held a decision
+that the latch nodes themselves still held: the sampler is now nine devices (input pair, tail,
+cross-coupled pair, precharge of the two latch nodes), and the latch nodes are its outputs. Its
+input pair is 1u/0.13u instead of 2u/0.3u, which takes about 6 fF off each ring node.
 
 **Sampler input range.** In its unit benches the 17-device sampler did not decide 10 mV with both
 inputs near vss (the NMOS pair is off there), and near vdd it could repeat its last decision. A
@@ -117,7 +121,9 @@ version with an NMOS and a PMOS comparator behind one latch worked everywhere, a
 twice the input capacitance. We keep the lean sampler, because its inputs never sit together at a
 rail: every stage node pair and every prescaler output pair is complementary, so a settled pair is
 about a full swing apart, and a pair caught in transition moves in opposite directions about
-mid-supply. The sampler was not run alone over its input range after this choice.
+mid-supply. The nine-device sampler was run alone in a scratch unit bench. At tt it decides
+full-swing pairs and 20 mV at a common mode of 0.6 V either way. At tt, slow and fast it decides
+20 mV at 0.9 V and does not decide at all at 0.3 V, leaving both outputs high.
 
 ## Prescaler and sample clock
 
@@ -128,10 +134,36 @@ inverter is wide enough to fall sharply, so no bit can toggle during a clear.
 
 **Sampling before the prescaler settles.** With the sample clock 0.7 ns after the gate's fall, the
 ripple from 7 to 0 was still running at slow (last edge 0.9 ns), and a stage 0 caught mid-swing
-left level0 moving until 2.5 ns. The sample clock now has eight long-channel stages (2.8 ns at tt,
-3.3 ns at slow, 2.7 ns at fast, blank bench). The mid-swing case is still open: with stage 0 within
-10 uV of the latch's threshold, level0 flips at 3.8 ns at slow, and at fast the count wraps while
-level0 settles low (prescaler_midswing bench with a 2.6 ns read).
+left level0 moving until 2.5 ns. An eight-stage sample clock (2.8 ns at tt) fixed the ripple but
+not the mid-swing case: with stage 0 within 10 uV of the first cut's latch threshold, level0
+flipped at 3.8 ns at slow, and at fast the count wrapped while level0 settled low. The weak latch
+behind a pair of inverters resolved too slowly. The stage 0 latch is now a cross-coupled pair that
+runs through a weak head and foot while the gate is high (which sets its hysteresis, 0.58 V
+differential at tt) and becomes a full latch through strong switches when the gate falls.
+level0 comes from an inverter that switches only once the latch has clearly decided, so level0
+rises at most once after the fall. A stage 0 held 10 uV from the threshold now settles, with the
+ripple, in 0.86, 1.95 and 0.55 ns at tt, slow and fast (prescaler_midswing, read at 2.0 ns). The
+new sample clock rises 2.1, 2.9 and 1.7 ns after the fall (blank bench), and 2.26 ns with slow
+transistors and fast passives.
+
+**A period counted twice.** A design review of the new latch found that a stage 0 held just past
+the threshold, which leaks back during a 2 us hold, makes level0 fall when the latch reopens and
+rise again as the ring restarts. The hysteresis is sized for it: on the ring at fast a frozen
+stage 0 moved back by up to 0.13 V and the restart kicked it back by up to 0.09 V, while the
+hysteresis is 0.42 V at fast. The mid-swing deck now also holds stage 0 1 mV either side of the
+threshold for 2 us while it drifts 300 mV back or forward, then restarts it, and counts the
+periods (row prescaler_drift). Note that the hysteresis makes level0 switch about 0.85 LSB after
+stage 0's own crossing at fast, since stage 0 crosses near 1.0 V rather than mid-supply. Sampler 0
+then reads a bubble for that fraction of an LSB, which costs one LSB on that gate's code and is
+given back on the next, because codes are differenced.
+
+**Latched samplers at every restart.** The first sample clock held sample high until the next gate
+started, so every gate started against latched sampler inputs, which slowed its first transitions.
+A design review put this at about 8 ps per gate at fast. sample now falls 0.5 to 1 ns after ready
+(5.3, 7.1 and 4.4 ns after the gate's fall at tt, slow and fast), and blank holds the sig flop
+clear until then and, in digital carry, until clear has been applied. The delays are kit
+resistors charging MIM capacitors, with the resistor in the charging path only, so that a 0.2 ns
+gate resets them as fully as a long one.
 
 **Gates that read long.** In the whole run of ce9532e five 14.4 deg gates read 4, 2 and 7 LSB more
 than one 72 deg gate at tt, slow and fast. The gate_error bench repeats the case on 4 ns gates
@@ -148,11 +180,24 @@ stimulus with a 2 ns step limit, run by hand with ngspice), at tt first:
 | stop transmission gate removed | -1 LSB, 18 ps | | 1 LSB, 16 ps |
 | window NAND's NMOS 0.9u instead of 1.5u | stopped by a collapsed time step | | |
 
-The half-width pull-up on sig_q is kept, because it is one device and leaves the stop path and
-the fault patch as they were. Note that the code balances with the stop still about 20 ps later
-than the start at the gate's mid-swing, so the trim is set on the ring's reading, not on the
-detector's delays. Since the trim the carry bench reads 0, 2 and 2 LSB at tt, slow and fast, and
-1, 3, 1, 0 and 3 LSB on the five mismatch samples at tt.
+The half-width pull-up on sig_q was kept, because it is one device and leaves the stop path and
+the fault patch as they were. The code balanced with the stop still about 20 ps later than the
+start at the gate's mid-swing, so the trim is set on the ring's reading, not on the detector's
+delays.
+
+**Error per gate over corners.** The twenty-gate bench (twenty 2 ns gates against one 40 ns gate)
+resolves the error per extra gate to 0.05 LSB. On the circuits with the lighter sampler it read
+19, 11 and 29 ps at tt, slow and fast, all long, and the spread follows the gate switches'
+thresholds: an NMOS switch turns on when the rising gate passes Vth and off when the falling gate
+passes Vth again, so the ring runs longer than the gate's mid-swing width by about
+(vdd - 2 Vth) / vdd of the edge time, which is largest at fast (high supply, low threshold).
+Stronger gate drivers (two and then four times the widths, the same device count) sharpened the
+edges and brought the spread to 6 ps, and the sample clock that leaves the samplers precharged at
+every restart made it 24, 26 and 21 ps. A gate delay as trim would have moved by about 40% between
+corners, and the weak sig_q pull-up moved far more (0.45u instead of 0.6u: 43 ps at slow), so the
+trim is a 3.3 kohm poly resistor into the window gate's sig input. With it the bench reads 0.05,
+-0.11 and 0.00 LSB per gate at tt, slow and fast (scratch runs of gate_error on the circuits before
+the new prescaler; the rows' figures are from the CI run).
 
 ## Simulation cost and CI
 
