@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/huaro_sequencer.sv rtl/huaro_readout.sv rtl/huaro_logic.sv
 COSIM := build/rtl/huaro_cosim.vvp
 
-.PHONY: all rtl convert cost test test-figures test-logic signoff clean
+.PHONY: all rtl convert cost full test test-figures test-logic signoff clean
 
 all: convert
 
@@ -27,6 +27,16 @@ convert: rtl
 # simulation cost of the running ring at the typical corner
 cost: rtl
 	$(SIGNOFF) sim config/cost.toml cost --corner tt --out build/signoff/cost
+
+# benches too long for CI, every corner, each bench's runs side by side (README, sign-off and tests)
+FULL_BENCHES := phase power_cycle duty carry
+full: rtl
+	mkdir -p build/signoff
+	pids=""; for bench in $(FULL_BENCHES); do \
+	  $(SIGNOFF) sim config/full.toml $$bench --out build/signoff/full/$$bench > build/signoff/full-$$bench.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(FULL_BENCHES); do cat build/signoff/full-$$bench.log; done; exit $$status
 
 test-figures:
 	python3 -m unittest discover -s tests -p 'test_*.py'

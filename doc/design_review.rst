@@ -153,7 +153,7 @@ needed one.
      - high
      - Power by block with the logic's estimate; the ring at 0.8 of its widths and the prescaler
        rebuilt.
-     - active_power (power_cycle)
+     - active_power (power_cycle, in `make full`)
    * - R17
      - After a cold start at 5 kHz and 500 mV, 210 mV stays on a coupling node at tt while
        code_valid is high.
@@ -205,9 +205,8 @@ A second reading of the plan and the specification, with nothing simulated, gave
        unknown state.
      - high
      - sample_clock holds clear from after the read until the next gate rises whenever
-       digital_carry is high.
-     - circuits/sample_clock.spice; the 197 us transistor case is pending
-       (digital_carry_off_time)
+       digital_carry is high, and clear holds the ring and the prescaler in reset.
+     - carry_off_clear, carry_off_ring (197 us off time at every corner)
    * - C5
      - In power-down the detector's buffer input floats and, once at mid-supply, draws crowbar
        current.
@@ -294,8 +293,8 @@ stand-in circuits of its own and ran them in ngspice where a case needed numbers
      - A digital-carry clear that drops q2 makes a wrap edge and advances the counter by 112 LSB.
      - medium
      - Wrong for this prescaler: its wrap is held high through a clear and after it until q2 rises
-       and falls again, so a clear makes no wrap edge. A short prescaler run with a clear at a
-       count of 6 confirmed it.
+       and falls again, so a clear makes no wrap edge. Scratch runs of the prescaler alone with a
+       clear at counts 4 and 7, at tt, slow and fast, kept wrap high through the clear.
      - prescaler bench cases
    * - A5
      - In digital carry blank ended at ready while clear came later, so a sig edge in between
@@ -315,8 +314,10 @@ stand-in circuits of its own and ran them in ngspice where a case needed numbers
      - A 0.3% ring period error is 31 LSB at fast on a 90 deg gate, more than the model's 10 LSB
        agreement row allows.
      - medium
-     - The settings kept read the period within 0.05% of the reference. The model's block runs
-       will use the whole-circuit method and tolerances (as P5).
+     - The setting kept reads the cost bench's ring period +0.04%, +0.28% and -0.03% from the
+       reference at tt, slow and fast (design notes, simulation cost), so the model's row cannot
+       rest on the reference's period. The model's block runs will use the whole-circuit method
+       and tolerances (as P5).
      - pending (model_bench)
    * - A8
      - The stated sample window (2.5 to 3 ns) was narrower than the spread of RC delays against

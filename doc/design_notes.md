@@ -227,13 +227,33 @@ reltol 1e-4. We ran scratch copies of that deck by hand with one setting changed
 | trap, xmu 0.3, xtrtol 4 | 459 | -0.75% | 118, 469 |
 
 Trapezoidal integration lengthens a ring's simulated period as its step grows, and xmu below 0.5
-adds damping that shortens it. At xmu 0.4 and twice the XSPICE truncation tolerance the two cancel
-on this ring, so we keep that setting only because it was checked against the reference at every
-corner on the final circuits (the cancellation could have depended on the step, which differs
-between corners). Removing the samplers, the prescaler and the sample clock from the deck moved
-the iterations by under 10%, and neither extra capacitance on the ring's gated rails nor removing
-its cross-coupling moved them at all: the ring's own stage edges set the step. What remains is the
-number of PSP instances, which every iteration pays for.
+adds damping that shortens it. At xmu 0.4 and twice the XSPICE truncation tolerance the two
+cancelled at tt on the first cut, but not at every corner on the final circuits. We ran a scratch
+copy of the cost bench that times ten ring periods instead of twenty (twenty do not fit in the
+16 ns gate at slow) at each corner, against the reference, with the same deck and circuits:
+
+| Setting | tt | slow | fast | Iterations per ns at tt |
+|---|---|---|---|---|
+| gear, reltol 1e-4 (reference) | 473.9 ps, codes 118 and 473 | 745.5 ps, 75 and 300 | 343.4 ps, 163 and 652 | 2004 |
+| trap, xmu 0.4, xtrtol 2 | +0.06%, 118 and 473 | +0.36%, 75 and 299 | -0.09%, 163 and 653 | 568 |
+| the same, xmu 0.38 | -0.08% | +0.32% | -0.29%, 164 and 654 | 572 |
+| the same, xmu 0.36 | -0.25% | +0.20% | -0.47% | 573 |
+| trap, xmu 0.45, xtrtol 2 | | +0.59% | | |
+| trap, xmu 0.4, xtrtol 1 | -0.17%, 118 and 474 | +0.13% | -0.29%, 164 and 654 | 764 |
+| trap, xmu 0.42, xtrtol 1 | -0.04% | +0.21% | -0.15%, 163 and 654 | 759 |
+| trap, xmu 0.44, xtrtol 1 (kept) | +0.04%, 118 and 473 | +0.28%, 75 and 299 | -0.03%, 163 and 653 | 747 |
+
+The rows with xmu 0.36, 0.38, 0.42 and 0.44 had a 1e12 ohm shunt on every node (below). The slow corner always reads
+long and the fast corner short, and no setting with the looser truncation tolerance held both
+within 0.3%, so the benches keep the XSPICE default (trtol 1) with xmu 0.44: every corner within
+0.3% and every code within 1 LSB, at 0.37 of the reference's iterations, but 1.31 times the
+iterations of the setting first chosen.
+
+**A collapsed time step at fast.** With xmu 0.4 and xtrtol 2, the gate_error bench at fast stopped
+at 2.104 us with "timestep too small" and no node named, as the sample clock rose after the
+sixteenth gate. The stop did not move with itl4 40 or gmin 1e-11. Gear and xmu 0.3 and 0.45 ran
+through it, and so did xmu 0.4 with a 1e12 ohm shunt on every node (rshunt), which loads a ring
+node held for 2 us by about 1 pA. The benches keep the shunt.
 
 **A step limit paid through idle time.** The whole-circuit benches limit the step to 0.2 ns because
 ngspice once stepped into a detector edge and collapsed its step. That costs about 11 iterations per
@@ -243,6 +263,19 @@ ns where nothing moves, which in the power_cycle bench (6.8 us) is about a fifth
 
 **Active power over the limit.** The first power_cycle runs, on the circuits before the phase
 detector's trim, read 614.7 uW at tt, 1 MHz and 90 deg against the specification's 600 uW (305 uW
-at slow, 1110 uW at fast). The share of each block has not been measured yet, so neither the
-cause nor a fix is known. The two detectors' self-biased inverters draw current all the time, and
-the ring runs a quarter of each period at 90 deg, so those are the first to measure.
+at slow, 1110 uW at fast), without the logic, and no breakdown by block had been made. power_cycle
+now feeds each block through its own 0 V source. On the first cut's blocks it read the ring at
+412 uW, the prescaler at 149 uW, ring_bias at 44 uW, the detectors at 12 uW and the phase detector
+at 9.5 uW, 704 uW with the logic's estimate. Two changes brought it down: the ring at
+0.8 of its widths (its own loads scale with it, and the LSB stayed at 34.5 ps at tt and 55.7 ps at
+slow, inside 60 ps), and the prescaler rebuilt around its new stage 0 latch (above). The same bench then read 543.1 uW at tt (ring 327.2, prescaler 73.4, ring_bias 43.8,
+detectors 11.9, phase detector 8.9, sample clock 0.7, samplers 0.2 and the logic's 77 uW
+estimate; a scratch `signoff sim` of power_cycle at tt on commit bd23795).
+
+**The logic's estimate.** The logic runs in Icarus and draws nothing in the benches. Yosys
+synthesises it to about 1,584 of the kit's standard cells with 191 flip-flops. The part that runs
+with the ring is the 25-bit wrap counter, clocked by wrap at an eighth of the ring's rate while
+the gate is high (about 65 MHz on average over a 90 deg gate at tt); at about 32 fJ of clock energy a flop and cycle
+(the kit's Liberty for its reset flop) that is about 51 uW, and the sequencer's and read-out's
+activity at 1 MHz adds about 26 uW, so power_cycle adds 77 uW. Leakage is taken as 0.4 uA from the
+same cell count. The flow's own power figure will replace both.
