@@ -15,7 +15,8 @@ Vtm test_mode 0 0
 Vtw test_window 0 0
 Vdc digital_carry 0 {vdd}
 Vrst ring_reset 0 pwl(0 {vdd} 100n {vdd} {100n + edge} 0)
-Venable enable 0 {vdd}
+* ring_bias is enabled at 150 ns, once the supply is up, as the logic's power_on does after reset
+Venable enable 0 pwl(0 0 150n 0 {150n + edge} {vdd})
 * supply up from 0 V in the first 20 ns, for a well-defined operating point
 Vdd vdd 0 pwl(0 0 20n {vdd})
 
@@ -28,7 +29,10 @@ Xclock gate digital_carry ring_reset sample ready blank clear vdd 0 sample_clock
 XLs sample 0 0 0 sg13_lv_nmos w=1.5u l=0.13u m=10
 XLp sample vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=20
 
-* The ring idles for all but 20 ns, so the step is left free in the off time.
+* The ring idles for all but 20 ns, so the step is left free in the off time. The deck has no
+* XSPICE device, so it sets the truncation tolerance that the co-simulated benches run at; at the
+* analog default (7) the time step collapsed in the supply ramp at slow.
+.options trtol=1
 .tran 1n {first + off + 1u} 0 {off / 1000}
 .save v(vdd) v(gate) v(clear) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(q0) v(q1) v(q2)
 .control

@@ -7,7 +7,7 @@ edge-triggered phase detector turns the two rising edges into one gate per perio
 runs a 7-stage pseudo-differential ring oscillator that holds its state between gates. A TSPC
 prescaler counts ring periods, ten StrongARM samplers read the ring and the prescaler when a gate
 ends, and SystemVerilog logic counts prescaler wraps and assembles the code. One LSB is one stage
-delay, 34.5 ps at the typical corner (convert bench, CI run in the results below).
+delay, 33.9 ps at the typical corner (convert bench, CI run in the results below).
 
 Every figure on this page comes from simulations of the schematic netlists; no layout has been
 drawn or extracted yet.
@@ -54,9 +54,11 @@ To convert another phase or amplitude, give the convert bench's parameters to `s
     signoff sim signoff/huaro.toml convert --corner tt --samples 0 --at phase=45 --out build/signoff/convert45
     python3 benches/figures.py describe build/signoff/convert45/spec/convert/tt_phase_45.0/run.log
 
-`--at` takes `phase` (deg), `amplitude` (V, the signal's peak; the reference is fixed) and
-`freq` (Hz), with several values separated by commas. signoff writes each value after the deck's
-own `.param` line, so it takes effect; a whole conversion at another phase has not been run yet.
+`--at` takes `phase` (deg) and `amplitude` (V, the peak of both inputs), with several values
+separated by commas. signoff writes each value after the deck's own `.param` line, so it takes
+effect. The deck's timing is fixed for 1 MHz: the gate that it reads starts at 1.5 us and must end
+before test mode starts at 1.9 us, so it holds for phases up to about 140 deg, and another
+frequency needs a deck of its own. @AT_RUN@
 
 Every `signoff sim` ends with "Not a sign-off.": it ran one bench as a designer's check, at the
 corners and samples asked for, and judged only the rows of that bench on what it ran. It leaves
@@ -84,20 +86,61 @@ and the read-out test in tests/logic/readout_tb.sv, a few seconds) and then `sig
 configuration in signoff/, which is signoff/huaro.toml alone.  `.ci/run` installs what
 the build needs and calls it.
 
-signoff/huaro.toml judges every locked transistor row except those of the three benches that
+signoff/huaro.toml judges every locked transistor row except those of the four benches that
 CI's two hours cannot hold (below, simulation cost): phase (phase_error, test_gain, lsb),
-power_cycle (enable_time, active_power, powerdown_current) and duty (duty_shift). Those rows stand
-in signoff/pending with their figures from
+power_cycle (enable_time, active_power and the stretch row powerdown_current), duty (duty_shift)
+and carry (residue_carry, residue_carry_mismatch). Those rows stand in signoff/pending with their
+figures from
 
     make full
 
-which runs those three benches at every corner with `signoff sim` of config/full.toml (the same
+which runs those four benches at every corner and mismatch sample with `signoff sim` of config/full.toml (the same
 limits, circuits and settings) into build/signoff/full/, in about two hours on eight cores.
 A row there is not met until CI judges it.
 
 ## Simulation cost
 
-See design notes, simulation cost and CI.
+Every MOS device of the kit is a PSP model loaded through OSDI, and every Newton iteration pays
+for every instance, whether it switches or not. The cost of a ns of running ring is therefore
+counted as Newton iterations per ns of running ring times PSP instances. The cost bench
+(benches/cost.sp: one 4 ns and one 16 ns gate of the tdc with ring_bias and the co-simulated logic,
+squares at the phase detector, at tt) reads the iterations inside the two gates' windows and counts
+the instances from ngspice's own expansion of the netlist:
+
+    make cost
+
+The old and the new deck ran side by side on this machine, at the same time, each on one core of
+eight loaded ones: the first cut (commit 48512d4, with the same cost deck copied in, gear at the
+default tolerances) and commit 4600b18.
+
+| Deck | Iterations per ns of ring | PSP instances | Cost | ms per iteration (loaded) | CPU of the whole deck | Ring period | Codes |
+|---|---|---|---|---|---|---|---|
+| first cut, gear | 947.8 | 650 | 616,000 | 8.84 | 357 s | 484.2 ps | 116, 462 |
+| 4600b18, trap xmu 0.44 | 746.6 | 443 | 330,700 | 6.28 | 208 s | 474.1 ps | 118, 473 |
+| ratio | 0.79 | 0.68 | **0.54** | 0.71 | 0.58 | | |
+
+This falls short of the quarter aimed at: the new deck costs 0.54 of the old, not 0.25
+(signoff/pending, sim_cost). The instances fell by a third: ten samplers of 9 devices instead of
+20, the prescaler at 78 instead of about 136, the sample clock at 26 instead of 58 and the phase
+detector at 102 instead of 114. The iterations fell by a fifth. The integration setting that
+would have cut the iterations by 40% (xmu 0.4 at twice the XSPICE truncation tolerance, 568
+iterations per ns) read the ring period 0.36% long at slow and stopped on a collapsed time step
+at fast, so the benches keep the XSPICE default tolerance. The setting was checked against a gear
+reltol 1e-4 reference at each corner on the same deck (design notes, simulation cost):
+
+| Corner | Reference period | Benches' setting | Codes, reference | Codes, benches' setting | Reference iterations per ns |
+|---|---|---|---|---|---|
+| tt | 473.9 ps | +0.04% | 118, 473 | 118, 473 | 2004 |
+| slow | 745.5 ps | +0.28% | 75, 300 | 75, 299 | 1222 |
+| fast | 343.4 ps | -0.03% | 163, 652 | 163, 653 | 2036 |
+
+On gate_error the setting and the reference read the same codes at tt (figure 0.053 LSB both); at
+fast every short code is within 1 LSB and the long code is equal (0.053 against 0.158 LSB); at
+slow the short codes are equal and the long code reads 749 against 751, so the figure is 0.105
+against the reference's 0.21 LSB (signoff/pending, gate_error_reference). These ten-period cost
+runs and the reference runs were scratch runs of commit bd23795's circuits, which 4600b18 keeps.
+
+@CI_COST@
 
 ## Power
 
