@@ -147,7 +147,8 @@ needed one.
      - The error per gate is judged on the code at every corner and over mismatch at slow and
        fast, and the gate drivers were made four times stronger so that the switches' threshold
        asymmetry, which grows with the edge time, varies less between corners.
-     - gate_error, gate_error_mismatch_slow, gate_error_mismatch_fast
+     - gate_error (met at every corner); gate_error_mismatch_slow and gate_error_mismatch_fast,
+       not met: up to 0.42 LSB per gate over five samples (signoff/pending)
    * - R16
      - Active power read 614.7 uW at tt without the logic, against 600.
      - high

@@ -44,10 +44,12 @@ starts with the samplers precharged (blank bench; design notes, prescaler and sa
     make
 
 runs the main job: one conversion at the typical corner (1 MHz, 200 mV, 90 deg, test-mode gain,
-no mismatch), about 30 minutes on one core, and prints in words the code, the LSB and
+no mismatch), about half an hour on one core, and prints in words the code, the LSB and
 the phase that it reads, for example
 
-    The converter read code ... (see the results below for the CI run's figures)
+    The converter read code 7385 for 90 deg at 1 MHz. One LSB is 33.9 ps (from the test-mode window), so the code reads 90.000 deg, +0.000 deg from the applied phase.
+
+(the CI run's tt conversion, below).
 
 To convert another phase or amplitude, give the convert bench's parameters to `signoff sim`:
 
@@ -58,7 +60,8 @@ To convert another phase or amplitude, give the convert bench's parameters to `s
 separated by commas. signoff writes each value after the deck's own `.param` line, so it takes
 effect. The deck's timing is fixed for 1 MHz: the gate that it reads starts at 1.5 us and must end
 before test mode starts at 1.9 us, so it holds for phases up to about 140 deg, and another
-frequency needs a deck of its own. @AT_RUN@
+frequency needs a deck of its own. A whole conversion with `--at` has not been run yet; only the
+run.sp that signoff writes for it was read.
 
 Every `signoff sim` ends with "Not a sign-off.": it ran one bench as a designer's check, at the
 corners and samples asked for, and judged only the rows of that bench on what it ran. It leaves
@@ -68,7 +71,54 @@ line reads SIGNOFF PASS.
 
 ## Results
 
-The results of the CI run of this commit are being recorded.
+Every figure comes from the schematic netlists. **CI** is `.ci/run` on a clean clone of commit
+68cbb91, run on this machine on 2026-12-21 (66.7 minutes); later commits changed only the README,
+the design notes, the design review and the reasons in signoff/pending. Its `signoff run
+signoff/huaro.toml` ended SIGNOFF OPEN: everything that failed stands in signoff/pending.
+**full** is `make full` of commit 4600b18 (the same circuits, setting and long benches as
+68cbb91), started beside the CI runs at low priority. To finish within the session, its duty runs,
+its phase runs at slow and fast and its carry runs were stopped; carry was then run at tt, slow
+and fast without the mismatch samples, as `signoff sim config/full.toml carry --samples 0` of
+68cbb91. "not run" marks what was stopped.
+
+| Row | Limit | tt | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 2 deg, tt only | 0.000 | | | met | CI |
+| conversion | at most 2 deg | 0.000 | 0.038 | 0.026 | met | CI |
+| conversion_mismatch | at most 2 deg, 5 samples at tt | 0.170, 0.303, 0.073, 0.232, 0.036 | | | met | CI |
+| phase_error | at most 0.5 deg | not finished | not run | not run | not judged | full |
+| test_gain | at most 1 % | not finished | not run | not run | not judged | full |
+| lsb | at most 60 ps | not finished | not run | not run | not judged | full |
+| duty_shift | under 2 LSB | not run | not run | not run | not judged | none this session |
+| residue_carry | at most 3 LSB | not finished | not finished | not finished | not judged | full |
+| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | not run | | | not judged | none this session |
+| hold_leakage | at most 2 LSB, fast only | | | 1 | met | CI |
+| enable_time | under 5 us | not finished | not finished | not finished | not judged | full |
+| active_power | at most 600 uW, tt only | not finished | | | not judged | full |
+| powerdown_current (stretch) | under 2 uA, tt only | not finished | | | not judged | full |
+| zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
+| zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | CI |
+| gate_error (own) | at most 0.2 LSB per extra gate | 0.053 | 0.105 | 0.053 | met | CI |
+| gate_error_mismatch_slow (own) | at most 0.2 LSB, 5 samples at slow | | 0.211, 0.421, 0.263, 0.053, 0.368 | | not met | CI |
+| gate_error_mismatch_fast (own) | at most 0.2 LSB, 5 samples at fast | | | 0.158, 0.421, 0.211, 0.105, 0.105 | not met | CI |
+| blank_skip (own) | at most 0 gates | 0 | 0 | 0 | met | CI |
+| blank_gates (own) | at least 2 gates | 3 | 3 | 3 | met | CI |
+| carry_off_clear (own) | at most 60 mV | 0 | 0 | 0.003 | met | CI |
+| carry_off_ring (own) | at most 60 mV | 0.005 | 0.0001 | 0.241 | met | CI |
+| zcd_powerdown_current (own) | at most 100 nA | 0.60 | 0.044 | 37.2 | met | CI |
+| prescaler_midswing (own) | 0 errors | 0 | 0 | 0 | met | CI |
+| prescaler_drift (own) | 0 errors | 0 | 0 | 0 | met | CI |
+
+Of the two planted faults, the start trim drawn ten times too long was caught by gate_error; the
+stop through the clear path stopped ngspice's time step at tt and gave no value (signoff/pending).
+
+The model, logic and flow rows (model_agreement, model_linearity, the stretch row snr_slope,
+logic_bench, logic_reset, flow_routing, flow_setup, flow_hold, flow_derate) have no bench yet and
+stand in signoff/pending. Every row above that is not met, and every row that CI does not judge,
+stands there too. The logic runs in Icarus and draws nothing in the benches, so active_power and
+powerdown_current add an estimate of it (77 uW and 0.4 uA, from its synthesised cell count; design
+notes, power).
+
 
 ## Sign-off and tests
 
@@ -83,7 +133,8 @@ The test command is
 
 It builds the logic from source, runs our own tests (the figure scripts in tests/test_figures.py
 and the read-out test in tests/logic/readout_tb.sv, a few seconds) and then `signoff run` on each
-configuration in signoff/, which is signoff/huaro.toml alone.  `.ci/run` installs what
+configuration in signoff/, which is signoff/huaro.toml alone: about 67 minutes on eight cores
+(CI run below). `.ci/run` installs what
 the build needs and calls it.
 
 signoff/huaro.toml judges every locked transistor row except those of the four benches that
@@ -95,7 +146,8 @@ figures from
     make full
 
 which runs those four benches at every corner and mismatch sample with `signoff sim` of config/full.toml (the same
-limits, circuits and settings) into build/signoff/full/, in about two hours on eight cores.
+limits, circuits and settings) into build/signoff/full/: seventeen runs side by side, several
+hours on eight cores. It has not yet run whole (Results).
 A row there is not met until CI judges it.
 
 ## Simulation cost
@@ -140,8 +192,35 @@ slow the short codes are equal and the long code reads 749 against 751, so the f
 against the reference's 0.21 LSB (signoff/pending, gate_error_reference). These ten-period cost
 runs and the reference runs were scratch runs of commit bd23795's circuits, which 4600b18 keeps.
 
-@CI_COST@
+**CI's time.** The CI run above took 66.7 minutes on this machine's eight cores and
+425 core-minutes, against the 50 minutes and 400 core-minutes aimed at; its longest runs are
+the convert bench at fast (about 31 minutes of CPU) and the hold bench at fast (about 40). With the
+phase, power_cycle, duty and carry benches as well (800, about 1,000, 1,000 and 400 ns of running
+ring, seventeen runs), a run would need several hundred more core-minutes: power_cycle at tt took
+41 minutes of CPU and carry at tt 23 minutes at the cheaper setting (scratch runs of bd23795), and
+phase at fast had not finished after 82 minutes when it was stopped. So CI keeps those four
+benches out (the fallback), and their rows stand in signoff/pending with the figures of
+`make full`. Each bench's `minutes`, its time-out, is at least twice the CPU time seen here.
 
 ## Power
 
-See design notes, power.
+power_cycle feeds each block from the supply through its own 0 V source, so the active power at
+1 MHz and 90 deg splits by block. The logic runs in Icarus and draws nothing there, so the bench
+adds an estimate of it: 77 uW active and 0.4 uA in power-down, from its synthesised cell count and
+its clock activity (design notes, power); the flow's power figure will replace it.
+
+| Block | Active power at tt (uW) |
+|---|---|
+| ring | 327.2 |
+| prescaler | 73.4 |
+| ring_bias | 43.8 |
+| zcd (two) | 11.9 |
+| phase_detector | 8.9 |
+| sample_clock | 0.7 |
+| samplers (ten) | 0.2 |
+| logic (estimate) | 77 |
+| total | 543.1, against at most 600 |
+
+These figures are from a scratch `signoff sim` of power_cycle at tt on commit bd23795's circuits
+at the cheaper simulator setting (xmu 0.4, xtrtol 2); the `make full` run of the same circuits
+at the kept setting had not finished when this was written.

@@ -199,6 +199,26 @@ trim is a 3.3 kohm poly resistor into the window gate's sig input. With it the b
 -0.11 and 0.00 LSB per gate at tt, slow and fast (scratch runs of gate_error on the circuits before
 the new prescaler; the rows' figures are from the CI run).
 
+**Error per gate over mismatch.** In the CI run of 4600b18 the five mismatch samples read
+-4, -8, +5, -1 and -7 LSB of code difference over the nineteen extra gates at slow, and -3, -8,
++4, -2 and -2 at fast: up to 0.42 LSB per gate against the 0.2 budget, where the nominal circuit
+reads 0.05 to 0.11. The sign changes from sample to sample, so it is the random offset between
+the phase detector's start and stop paths and between the ring's gate switches, which the start
+trim cannot follow. Not fixed yet: the paths' devices need sizing for matching (listed in
+signoff/pending).
+
+**A planted fault that stops the simulator.** The planted stop through the clear path (the window
+gate no longer sees the ref flop) made ngspice collapse its time step just after the first gate
+at tt, at 1.505 us, with no node named, so the fault run gave no value. It stays, listed, and a
+second planted fault (the start trim resistor ten times too long) stands beside it; in scratch
+runs that fault read 8.5, 7.2 and 9.6 LSB per gate at tt, slow and fast.
+
+**A time step collapsed in a supply ramp.** The carry_off bench, the only transistor bench without
+the co-simulated logic, ran at ngspice's analog truncation tolerance (7), because the XSPICE one
+applies only where an XSPICE device is present. At slow its step collapsed 8.5 ns into the supply
+ramp, on ring_bias's enable inverter, whatever the enable's waveform or the step limit. The deck
+now sets trtol 1, as the other benches run.
+
 ## Simulation cost and CI
 
 **A whole run longer than CI.** The plan assumed 0.45 s of CPU per ns of running ring. The whole
