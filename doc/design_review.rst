@@ -86,8 +86,8 @@ Review of the plan
      - gate_error rows, residue_carry
 
 The analysis behind R1's change. On the first cut a gate start drew 3.3 fC from vbn and 17 fC
-from vbp at tt, which is 2.6 and 13.7 LSB of bias-current time (carry bench, run T of the first
-cut), yet five 14.4 deg gates read within 0 to 2 LSB of one 72 deg gate. The charge budget assumed
+from vbp at tt, which is 2.6 and 13.7 LSB of bias-current time (carry bench, `signoff sim` of
+commit 0d67557), yet five 14.4 deg gates read within 0 to 2 LSB of one 72 deg gate. The charge budget assumed
 that the ring's stage delay follows the bias current one for one. The ring is only lightly
 starved, though: its delay is set mostly by the inverter and switch stack, and a few mV on vbn or
 vbp move it by a small fraction of that. Meeting 0.05 LSB of bias-current time would have taken

@@ -90,12 +90,12 @@ and fast without the mismatch samples, as `signoff sim config/full.toml carry --
 | test_gain | at most 1 % | not finished | not run | not run | not judged | full |
 | lsb | at most 60 ps | not finished | not run | not run | not judged | full |
 | duty_shift | under 2 LSB | not run | not run | not run | not judged | none this session |
-| residue_carry | at most 3 LSB | not finished | not finished | not finished | not judged | full |
+| residue_carry | at most 3 LSB | 0 | 1 | 0 | met, not judged by CI | full (carry --samples 0) |
 | residue_carry_mismatch | at most 3 LSB, 5 samples at tt | not run | | | not judged | none this session |
 | hold_leakage | at most 2 LSB, fast only | | | 1 | met | CI |
-| enable_time | under 5 us | not finished | not finished | not finished | not judged | full |
-| active_power | at most 600 uW, tt only | not finished | | | not judged | full |
-| powerdown_current (stretch) | under 2 uA, tt only | not finished | | | not judged | full |
+| enable_time | under 5 us | 2.06 | 2.06 | not finished | met at tt and slow, not judged by CI | full |
+| active_power | at most 600 uW, tt only | 540.4 | | | met, not judged by CI | full |
+| powerdown_current (stretch) | under 2 uA, tt only | 0.46 | | | met, not judged by CI | full |
 | zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
 | zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | CI |
 | gate_error (own) | at most 0.2 LSB per extra gate | 0.053 | 0.105 | 0.053 | met | CI |
@@ -189,7 +189,9 @@ reltol 1e-4 reference at each corner on the same deck (design notes, simulation 
 On gate_error the setting and the reference read the same codes at tt (figure 0.053 LSB both); at
 fast every short code is within 1 LSB and the long code is equal (0.053 against 0.158 LSB); at
 slow the short codes are equal and the long code reads 749 against 751, so the figure is 0.105
-against the reference's 0.21 LSB (signoff/pending, gate_error_reference). These ten-period cost
+against the reference's 0.21 LSB (signoff/pending, gate_error_reference). A reference run of
+the carry bench at tt reached its 150-minute time-out at low priority, so the carry codes have
+not been compared with a reference. These ten-period cost
 runs and the reference runs were scratch runs of commit bd23795's circuits, which 4600b18 keeps.
 
 **CI's time.** The CI run above took 66.7 minutes on this machine's eight cores and
@@ -209,18 +211,18 @@ power_cycle feeds each block from the supply through its own 0 V source, so the 
 adds an estimate of it: 77 uW active and 0.4 uA in power-down, from its synthesised cell count and
 its clock activity (design notes, power); the flow's power figure will replace it.
 
-| Block | Active power at tt (uW) |
-|---|---|
-| ring | 327.2 |
-| prescaler | 73.4 |
-| ring_bias | 43.8 |
-| zcd (two) | 11.9 |
-| phase_detector | 8.9 |
-| sample_clock | 0.7 |
-| samplers (ten) | 0.2 |
-| logic (estimate) | 77 |
-| total | 543.1, against at most 600 |
+| Block | Active power at tt (uW) | at slow (uW) |
+|---|---|---|
+| ring | 324.7 | 160.0 |
+| prescaler | 73.2 | 35.3 |
+| ring_bias | 43.8 | 23.3 |
+| zcd (two) | 11.9 | 1.6 |
+| phase_detector | 8.9 | 6.7 |
+| sample_clock | 0.7 | 0.5 |
+| samplers (ten) | 0.2 | 0.1 |
+| logic (estimate) | 77 | 77 |
+| total | 540.4, against at most 600 at tt | 304.5 |
 
-These figures are from a scratch `signoff sim` of power_cycle at tt on commit bd23795's circuits
-at the cheaper simulator setting (xmu 0.4, xtrtol 2); the `make full` run of the same circuits
-at the kept setting had not finished when this was written.
+These figures are from the power_cycle runs of `make full` of 4600b18 (Results); the run at fast
+had not finished when this was written. Power-down current reads 0.46 uA at tt, 0.4 uA of it the
+logic's estimate.
