@@ -86,14 +86,14 @@ and fast without the mismatch samples, as `signoff sim config/full.toml carry --
 | conversion_typical | at most 2 deg, tt only | 0.000 | | | met | CI |
 | conversion | at most 2 deg | 0.000 | 0.038 | 0.026 | met | CI |
 | conversion_mismatch | at most 2 deg, 5 samples at tt | 0.170, 0.303, 0.073, 0.232, 0.036 | | | met | CI |
-| phase_error | at most 0.5 deg | not finished | not run | not run | not judged | full |
-| test_gain | at most 1 % | not finished | not run | not run | not judged | full |
-| lsb | at most 60 ps | not finished | not run | not run | not judged | full |
+| phase_error | at most 0.5 deg | 0.004 | not run | not run | met at tt, not judged by CI | full |
+| test_gain | at most 1 % | 0.061 | not run | not run | met at tt, not judged by CI | full |
+| lsb | at most 60 ps | 33.9 | not run | not run | met at tt, not judged by CI | full |
 | duty_shift | under 2 LSB | not run | not run | not run | not judged | none this session |
 | residue_carry | at most 3 LSB | 0 | 1 | 0 | met, not judged by CI | full (carry --samples 0) |
 | residue_carry_mismatch | at most 3 LSB, 5 samples at tt | not run | | | not judged | none this session |
 | hold_leakage | at most 2 LSB, fast only | | | 1 | met | CI |
-| enable_time | under 5 us | 2.06 | 2.06 | not finished | met at tt and slow, not judged by CI | full |
+| enable_time | under 5 us | 2.06 | 2.06 | 2.06 | met, not judged by CI | full |
 | active_power | at most 600 uW, tt only | 540.4 | | | met, not judged by CI | full |
 | powerdown_current (stretch) | under 2 uA, tt only | 0.46 | | | met, not judged by CI | full |
 | zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
@@ -223,6 +223,7 @@ its clock activity (design notes, power); the flow's power figure will replace i
 | logic (estimate) | 77 | 77 |
 | total | 540.4, against at most 600 at tt | 304.5 |
 
-These figures are from the power_cycle runs of `make full` of 4600b18 (Results); the run at fast
-had not finished when this was written. Power-down current reads 0.46 uA at tt, 0.4 uA of it the
-logic's estimate.
+These figures are from the power_cycle runs of `make full` of 4600b18 (Results). At fast the
+same bench reads 918.9 uW (ring 571.9, prescaler 122.3), where the specification sets no limit.
+Power-down current reads 0.46 uA at tt, 0.4 uA of it the logic's estimate (3.5 uA at fast and
+85 C, 2.7 uA of it in the phase detector).
