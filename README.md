@@ -73,7 +73,7 @@ line reads SIGNOFF PASS.
 
 Every figure comes from the schematic netlists. **CI** is `.ci/run` on a clean clone of commit
 68cbb91, run on this machine on 2026-12-21 (66.7 minutes); later commits changed only the README,
-the design notes, the design review and the reasons in signoff/pending. Its `signoff run
+the design notes, the design review and the notes in signoff/pending (reasons and own rows). Its `signoff run
 signoff/huaro.toml` ended SIGNOFF OPEN: everything that failed stands in signoff/pending.
 **full** is `make full` of commit 4600b18 (the same circuits, setting and long benches as
 68cbb91), started beside the CI runs at low priority. To finish within the session, its duty runs,
