@@ -1,4 +1,4 @@
-Digital carry over a 197 us off time: the clear holds the ring and the prescaler in reset until the next gate
+Digital carry over a 197 us off time: clear stays at the supply and holds the ring in reset until the next gate
 
 .param edge = 100p
 .param first = 500n

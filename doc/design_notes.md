@@ -249,7 +249,7 @@ reltol 1e-4. We ran scratch copies of that deck by hand with one setting changed
 Trapezoidal integration lengthens a ring's simulated period as its step grows, and xmu below 0.5
 adds damping that shortens it. At xmu 0.4 and twice the XSPICE truncation tolerance the two
 cancelled at tt on the first cut, but not at every corner on the final circuits. We ran a scratch
-copy of the cost bench that times ten ring periods instead of twenty (twenty do not fit in the
+copy of the cost bench on commit bd23795's circuits that times ten ring periods instead of twenty (twenty do not fit in the
 16 ns gate at slow) at each corner, against the reference, with the same deck and circuits:
 
 | Setting | tt | slow | fast | Iterations per ns at tt |
