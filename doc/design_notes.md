@@ -202,16 +202,49 @@ the new prescaler; the rows' figures are from the CI run).
 **Error per gate over mismatch.** In the CI run of 4600b18 the five mismatch samples read
 -4, -8, +5, -1 and -7 LSB of code difference over the nineteen extra gates at slow, and -3, -8,
 +4, -2 and -2 at fast: up to 0.42 LSB per gate against the 0.2 budget, where the nominal circuit
-reads 0.05 to 0.11. The sign changes from sample to sample, so it is the random offset between
-the phase detector's start and stop paths and between the ring's gate switches, which the start
-trim cannot follow. Not fixed yet: the paths' devices need sizing for matching (listed in
-signoff/pending).
+reads 0.05 to 0.11. The sign changes from sample to sample, so it is a random offset between the
+gate's start and its stop, which the start trim cannot follow.
 
-**A planted fault that stops the simulator.** The planted stop through the clear path (the window
-gate no longer sees the ref flop) made ngspice collapse its time step just after the first gate
-at tt, at 1.505 us, with no node named, so the fault run gave no value. It stays, listed, and a
-second planted fault (the start trim resistor ten times too long) stands beside it; in scratch
-runs that fault read 8.5, 7.2 and 9.6 LSB per gate at tt, slow and fast.
+A bench of the phase detector alone (scratch, not committed: sig and ref squares through 100 ohm,
+five 2 ns gates, gate and gate_b loaded with 0.7 pF and 1.5 pF, the skew being the stop delay
+minus the start delay at mid-swing) put it there: over 20 mismatch samples the skew had a
+standard deviation of 17.6 ps at slow and 5.6 ps at fast, which is about the code spread of
+gate_error (16 and 5 ps). Switching the kit's mismatch off (mm_ok=0) on all but one group of
+devices at a time (16 samples at slow) gave 8.6 ps for window_b's NAND3 and gate_mid, 4.0 ps each
+for the two flops' first stages, for sig_q's latch with the stop transmission gate, and for the
+output taper, and 0.7 ps for the rest. window_b's 1u/1.5u NAND drove gate_mid's 12u of gates, and
+so slow an edge turns gate_mid's threshold mismatch into time.
+
+Three attempts, each run as gate_error at tt and at slow and fast with the five mismatch samples
+(`signoff sim` of a scratch configuration with the variant's circuits, or of signoff/huaro.toml
+for the third):
+
+| Attempt | Change | Skew deviation alone, slow and fast | gate_error tt, slow, fast | Samples at slow | Samples at fast |
+|---|---|---|---|---|---|
+| 4600b18 | | 17.6, 5.6 ps | -1, -2, -1 | -4, -8, +5, -1, -7 | -3, -8, +4, -2, -2 |
+| 1 | start and stop paths 8x, window_b and gate_mid 8x, the taper's first stages 4x, start trim 0.06 kohm | | -5, -7, -2 | -5, -8, -3, -9, -9 | -2, -4, +4, -3, -3 |
+| 2 | the same, with the taper as in the first cut, start trim 4u by 3.5u | 5.1, 3.1 ps | -1, -2, -4 | -4, -6, 0, -4, -1 | -6, -5, +2, -5, -2 |
+| 3 | the same, start trim 4u by 2u | | -2, 0, 0 | -2, -3, +2, -1, 0 | -3, -2, +5, -1, +1 |
+
+Codes are the difference over the nineteen extra gates; 3 is 0.158 LSB per gate and 4 is 0.21.
+The first attempt cut the random part by half but moved every corner's offset: wider first
+taper stages sped up gate_b against gate, and the ring's start follows gate_b's PMOS head switches
+as much as gate's. Keeping the taper as it was kept gate and gate_b aligned, and the shorter trim
+centred the offset. The third attempt is kept: slow is met (at most 0.158 LSB), fast misses on one
+sample, the third, which reads 5 to 6 codes above its corner's nominal in every attempt, so its
+offset lies outside the resized devices (the taper, which now carries about half of the
+detector's remaining 5 ps at slow, or the ring's gate switches).
+An eightfold width costs the detector its share of active power and leakage (Power), and it
+loads each zero-crossing detector's buffer with about 20 fF more. The fast row stays listed
+(signoff/pending).
+
+**A planted fault that stopped the simulator.** On 4600b18's phase detector the planted stop
+through the clear path (the window gate no longer sees the ref flop) made ngspice collapse its time
+step just after the first gate at tt, at 1.505 us, with no node named, so the fault run gave no
+value, and a second planted fault (the start trim resistor ten times too long) was added beside
+it. With the resized detector both run through: in scratch runs of the patched circuits the stop
+through the clear path reads 7.7, 7.5 and 7.6 LSB per gate at tt, slow and fast, and the long
+trim 1.5, 1.2 and 1.8 LSB.
 
 **A time step collapsed in a supply ramp.** The carry_off bench, the only transistor bench without
 the co-simulated logic, ran at ngspice's analog truncation tolerance (7), because the XSPICE one
