@@ -146,9 +146,11 @@ needed one.
      - medium
      - The error per gate is judged on the code at every corner and over mismatch at slow and
        fast, and the gate drivers were made four times stronger so that the switches' threshold
-       asymmetry, which grows with the edge time, varies less between corners.
-     - gate_error (met at every corner); gate_error_mismatch_slow and gate_error_mismatch_fast,
-       not met: up to 0.42 LSB per gate over five samples (signoff/pending)
+       asymmetry, which grows with the edge time, varies less between corners. Over mismatch the
+       phase detector's start and stop paths were widened eightfold and the trim set again, in
+       three recorded attempts (design notes, phase detector).
+     - gate_error (met at every corner); gate_error_mismatch_slow (met, at most 0.16 LSB);
+       gate_error_mismatch_fast, not met: 0.26 LSB on one of five samples (signoff/pending)
    * - R16
      - Active power read 614.7 uW at tt without the logic, against 600.
      - high

@@ -26,7 +26,7 @@ drawn or extracted yet.
 | Block | File | Devices | Contents |
 |---|---|---|---|
 | zcd | circuits/zcd.spice | 41 MOS, 4 passives | 1 pF coupling capacitor, self-biased inverter with a one-way MOS pseudo-resistor, gain inverter, buffer with hysteresis |
-| phase_detector | circuits/phase_detector.spice | 102 MOS, 1 resistor | two static edge-triggered flops with a self-timed clear, blanking, test-mode select, a resistor start trim, gate drivers |
+| phase_detector | circuits/phase_detector.spice | 102 MOS, 1 resistor | two static edge-triggered flops with a self-timed clear, blanking, test-mode select, a resistor start trim, gate drivers; the start and stop paths wide for matching |
 | ring | circuits/ring.spice | 132 MOS | seven current-starved pseudo-differential stages with gated rails, reset and a dummy starved branch that keeps the bias load constant |
 | ring_bias | circuits/ring_bias.spice | 10 MOS, 1 resistor | rppd reference into diode-connected NMOS and PMOS, MOS decoupling |
 | prescaler | circuits/prescaler.spice | 78 MOS | hysteretic stage 0 latch (level0), three TSPC toggle flops with keepers, wrap |
@@ -47,7 +47,7 @@ runs the main job: one conversion at the typical corner (1 MHz, 200 mV, 90 deg, 
 no mismatch), about half an hour on one core, and prints in words the code, the LSB and
 the phase that it reads, for example
 
-    The converter read code 7385 for 90 deg at 1 MHz. One LSB is 33.9 ps (from the test-mode window), so the code reads 90.000 deg, +0.000 deg from the applied phase.
+    The converter read code 7386 for 90 deg at 1 MHz. One LSB is 33.9 ps (from the test-mode window), so the code reads 90.012 deg, +0.012 deg from the applied phase.
 
 (the CI run's tt conversion, below).
 
@@ -72,35 +72,34 @@ line reads SIGNOFF PASS.
 ## Results
 
 Every figure comes from the schematic netlists. **CI** is `.ci/run` on a clean clone of commit
-68cbb91, run on this machine on 2026-12-21 (66.7 minutes); later commits changed only the README,
-the design notes, the design review and the notes in signoff/pending (reasons and own rows). Its `signoff run
+318945c, run on this machine on 2026-12-22 (68.7 minutes); later commits changed only the README,
+the design notes, the design review and the reasons in signoff/pending. Its `signoff run
 signoff/huaro.toml` ended SIGNOFF OPEN: everything that failed stands in signoff/pending.
-**full** is `make full` of commit 4600b18 (the same circuits, setting and long benches as
-68cbb91), started beside the CI runs at low priority. To finish within the session, its duty runs,
-its phase runs at slow and fast and its carry runs were stopped; carry was then run at tt, slow
-and fast without the mismatch samples, as `signoff sim config/full.toml carry --samples 0` of
-68cbb91. "not run" marks what was stopped.
+**full** is `make full` of the same commit 318945c, started beside the CI run at low priority
+(nice 19). To fit the session, six of its seventeen runs were paused while CI ran and resumed one
+by one as others ended; "not finished" marks a run that was still going when the session's time
+ran out, and was stopped.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| conversion_typical | at most 2 deg, tt only | 0.000 | | | met | CI |
-| conversion | at most 2 deg | 0.000 | 0.038 | 0.026 | met | CI |
-| conversion_mismatch | at most 2 deg, 5 samples at tt | 0.170, 0.303, 0.073, 0.232, 0.036 | | | met | CI |
-| phase_error | at most 0.5 deg | 0.004 | not run | not run | met at tt, not judged by CI | full |
-| test_gain | at most 1 % | 0.061 | not run | not run | met at tt, not judged by CI | full |
-| lsb | at most 60 ps | 33.9 | not run | not run | met at tt, not judged by CI | full |
-| duty_shift | under 2 LSB | not run | not run | not run | not judged | none this session |
-| residue_carry | at most 3 LSB | 0 | 1 | 0 | met, not judged by CI | full (carry --samples 0) |
-| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | not run | | | not judged | none this session |
+| conversion_typical | at most 2 deg, tt only | 0.012 | | | met | CI |
+| conversion | at most 2 deg | 0.012 | 0.038 | 0.035 | met | CI |
+| conversion_mismatch | at most 2 deg, 5 samples at tt | 0.109, 0.230, 0.134, 0.171, 0.036 | | | met | CI |
+| phase_error | at most 0.5 deg | 0.004 | 0.000 | not finished | met at tt and slow, not judged by CI | full |
+| test_gain | at most 1 % | 0.007 | 0.052 | not finished | met at tt and slow, not judged by CI | full |
+| lsb | at most 60 ps | 33.9 | 53.4 | not finished | met at tt and slow, not judged by CI | full |
+| duty_shift | under 2 LSB | 0 | 1 | not finished | met at tt and slow, not judged by CI | full |
+| residue_carry | at most 3 LSB | 0 | 1 | 0 | met, not judged by CI | full |
+| residue_carry_mismatch | at most 3 LSB, 5 samples at tt | 0, 2, 1, 1, 1 | | | met, not judged by CI | full |
 | hold_leakage | at most 2 LSB, fast only | | | 1 | met | CI |
 | enable_time | under 5 us | 2.06 | 2.06 | 2.06 | met, not judged by CI | full |
-| active_power | at most 600 uW, tt only | 540.4 | | | met, not judged by CI | full |
-| powerdown_current (stretch) | under 2 uA, tt only | 0.46 | | | met, not judged by CI | full |
+| active_power | at most 600 uW, tt only | 542.9 | | | met, not judged by CI | full |
+| powerdown_current (stretch) | under 2 uA, tt only | 0.47 | | | met, not judged by CI | full |
 | zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
 | zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | CI |
-| gate_error (own) | at most 0.2 LSB per extra gate | 0.053 | 0.105 | 0.053 | met | CI |
-| gate_error_mismatch_slow (own) | at most 0.2 LSB, 5 samples at slow | | 0.211, 0.421, 0.263, 0.053, 0.368 | | not met | CI |
-| gate_error_mismatch_fast (own) | at most 0.2 LSB, 5 samples at fast | | | 0.158, 0.421, 0.211, 0.105, 0.105 | not met | CI |
+| gate_error (own) | at most 0.2 LSB per extra gate | 0.105 | 0 | 0 | met | CI |
+| gate_error_mismatch_slow (own) | at most 0.2 LSB, 5 samples at slow | | 0.105, 0.158, 0.105, 0.053, 0 | | met | CI |
+| gate_error_mismatch_fast (own) | at most 0.2 LSB, 5 samples at fast | | | 0.158, 0.105, 0.263, 0.053, 0.053 | not met (three attempts) | CI |
 | blank_skip (own) | at most 0 gates | 0 | 0 | 0 | met | CI |
 | blank_gates (own) | at least 2 gates | 3 | 3 | 3 | met | CI |
 | carry_off_clear (own) | at most 60 mV | 0 | 0 | 0.003 | met | CI |
@@ -109,8 +108,8 @@ and fast without the mismatch samples, as `signoff sim config/full.toml carry --
 | prescaler_midswing (own) | 0 errors | 0 | 0 | 0 | met | CI |
 | prescaler_drift (own) | 0 errors | 0 | 0 | 0 | met | CI |
 
-Of the two planted faults, the start trim drawn ten times too long was caught by gate_error; the
-stop through the clear path stopped ngspice's time step at tt and gave no value (signoff/pending).
+Both planted faults are caught by gate_error: the stop through the clear path and the start trim
+drawn ten times too long (CI run below).
 
 The model, logic and flow rows (model_agreement, model_linearity, the stretch row snr_slope,
 logic_bench, logic_reset, flow_routing, flow_setup, flow_hold, flow_derate) have no bench yet and
@@ -133,7 +132,7 @@ The test command is
 
 It builds the logic from source, runs our own tests (the figure scripts in tests/test_figures.py
 and the read-out test in tests/logic/readout_tb.sv, a few seconds) and then `signoff run` on each
-configuration in signoff/, which is signoff/huaro.toml alone: about 67 minutes on eight cores
+configuration in signoff/, which is signoff/huaro.toml alone: about 69 minutes on eight cores
 (CI run below). `.ci/run` installs what
 the build needs and calls it.
 
@@ -147,7 +146,8 @@ figures from
 
 which runs those four benches at every corner and mismatch sample with `signoff sim` of config/full.toml (the same
 limits, circuits and settings) into build/signoff/full/: seventeen runs side by side, several
-hours on eight cores. It has not yet run whole (Results).
+hours on eight cores. On 318945c it ran with six runs paused during CI, and the runs that had not
+finished when the session ended were stopped (Results).
 A row there is not met until CI judges it.
 
 ## Simulation cost
@@ -194,9 +194,10 @@ the carry bench at tt reached its 150-minute time-out at low priority, so the ca
 not been compared with a reference. These ten-period cost
 runs and the reference runs were scratch runs of commit bd23795's circuits, which 4600b18 keeps.
 
-**CI's time.** The CI run above took 66.7 minutes on this machine's eight cores and
-425 core-minutes, against the 50 minutes and 400 core-minutes aimed at; its longest runs are
-the convert bench at fast (about 31 minutes of CPU) and the hold bench at fast (about 40). With the
+**CI's time.** The CI run above took 68.7 minutes on this machine's eight cores and
+446 core-minutes, against the 50 minutes and 400 core-minutes aimed at; its longest runs are
+the hold bench at fast (39.7 minutes) and the convert bench at fast (37.7 minutes), and the two
+planted faults add 12.4 minutes after the rows. With the
 phase, power_cycle, duty and carry benches as well (800, about 1,000, 1,000 and 400 ns of running
 ring, seventeen runs), a run would need several hundred more core-minutes: power_cycle at tt took
 41 minutes of CPU and carry at tt 23 minutes at the cheaper setting (scratch runs of bd23795), and
@@ -214,16 +215,18 @@ its clock activity (design notes, power); the flow's power figure will replace i
 | Block | Active power at tt (uW) | at slow (uW) |
 |---|---|---|
 | ring | 324.7 | 160.0 |
-| prescaler | 73.2 | 35.3 |
+| prescaler | 74.4 | 35.2 |
 | ring_bias | 43.8 | 23.3 |
-| zcd (two) | 11.9 | 1.6 |
-| phase_detector | 8.9 | 6.7 |
+| zcd (two) | 12.0 | 1.6 |
+| phase_detector | 10.1 | 7.6 |
 | sample_clock | 0.7 | 0.5 |
 | samplers (ten) | 0.2 | 0.1 |
 | logic (estimate) | 77 | 77 |
-| total | 540.4, against at most 600 at tt | 304.5 |
+| total | 542.9, against at most 600 at tt | 305.3 |
 
-These figures are from the power_cycle runs of `make full` of 4600b18 (Results). At fast the
-same bench reads 918.9 uW (ring 571.9, prescaler 122.3), where the specification sets no limit.
-Power-down current reads 0.46 uA at tt, 0.4 uA of it the logic's estimate (3.5 uA at fast and
-85 C, 2.7 uA of it in the phase detector).
+These figures are from the power_cycle runs of `make full` of 318945c (Results). The phase
+detector's eightfold start and stop paths raised its share from 8.9 to 10.1 uW at tt (`make full`
+of 4600b18 read 540.4 uW in all). At fast the same bench reads 921.7 uW (ring 571.9, prescaler
+122.8, phase detector 18.3), where the specification sets no limit. Power-down current reads
+0.47 uA at tt, 0.4 uA of it the logic's estimate (4.0 uA at fast and 85 C, 3.1 uA of it in the
+phase detector, whose wider devices leak more: 2.7 uA on 4600b18).
