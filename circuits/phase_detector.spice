@@ -7,7 +7,8 @@
 *
 * Matching. The start path (sig_set_b, sig_q, the start trim, window_b, gate_mid) and the stop
 * path (ref_set_b, the transmission gate, window_b, gate_mid) are eight times their earlier
-* widths. Each gate's code carries the start-to-stop skew, so its random part adds once per gate.
+* widths. Each gate's code carries the skew (stop delay minus start delay), so its random part adds
+* once per gate.
 * With 1u/1.5u devices the skew at the gate had a standard deviation of 17.6 ps at slow and 5.6 ps
 * at fast over 20 mismatch samples of the detector alone (window_b's NAND3 and gate_mid the largest
 * share); at eight times the width it is 5.1 and 3.1 ps (16 samples, trim 3.5u long), and the error
@@ -112,9 +113,9 @@ XPt2 ref_set_b vss ref_trim vdd sg13_lv_pmos w=9.6u l=0.13u
 
 * Start trim: a poly resistor into the window gate's sig input delays the start; a poly
 * resistor's delay moves less between corners than a gate's. 4u wide and 2u long (half a square)
-* into the 8x window gate: the detector alone, loaded with 0.7 pF and 1.5 pF, then reads a
-* stop-to-start skew of -8.7, -17.7 and -10.2 ps at gate and -2.5, -4.6 and -7.6 ps at gate_b at
-* tt, slow and fast, and gate_error reads -2, 0 and 0 LSB over its nineteen extra gates. 3.5u long
+* into the 8x window gate: the detector alone, loaded with 0.7 pF and 1.5 pF, then reads a skew
+* (stop delay minus start delay) of -8.7, -17.7 and -10.2 ps at gate and -2.5, -4.6 and -7.6 ps at
+* gate_b at tt, slow and fast, and gate_error reads -2, 0 and 0 LSB over its nineteen extra gates. 3.5u long
 * read -1, -2 and -4 (design notes, phase detector). 4u wide so that its own mismatch stays small.
 XRtrim sig_q sig_late vss rppd w=4u l=2u b=0
 
