@@ -19,8 +19,9 @@ XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
-* The pseudo-resistor carries tens of pA, so gmin and abstol sit well below it.
-.options method=gear gmin=1e-15 abstol=1e-13
+* The pseudo-resistor carries tens of pA, so gmin and abstol sit well below it. At ff with wcs
+* passives the default reltol let enable_b run away into a time step too small at 40 us.
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13
 .save v(out)
 
 .control

@@ -116,9 +116,11 @@ needed one.
        small cell signal against a large reference reads 3.5 deg wrong, and no bench feeds unequal
        amplitudes.
      - high
-     - Pending: one-way sources whose leakage is negligible at fast and 85 C, and rows on the phase
-       difference between 100 and 500 mV at 5 kHz and 1 MHz.
-     - pending (zcd_amplitude_shift)
+     - Rows on one detector started at its balance point: the shift between 100 and 500 mV at
+       5 kHz and 1 MHz, and the edge's drift over the run's last tenth. Still open: thick-oxide
+       sources alone let the thin-oxide inverter's gate current unbalance the loop, and a
+       thick-oxide inverter is too slow at slow (design notes, phase against amplitude).
+     - zcd_amplitude_5k, zcd_amplitude_1m (pending), zcd_drift_5k, zcd_drift_1m
    * - R12
      - A stage 0 held 10 uV from the latch's threshold flipped level0 after the sample clock at
        slow, and at fast the count wrapped while level0 settled low: sampler 0 and the count
@@ -161,8 +163,10 @@ needed one.
      - After a cold start at 5 kHz and 500 mV, 210 mV stays on a coupling node at tt while
        code_valid is high.
      - high
-     - Pending: fast_settle released in steps and code_valid after the offset is negligible.
-     - pending (zcd_cold_start)
+     - The sequencer holds code_valid low for a release time after fast_settle, and a cold-start
+       bench reads the crossing error when code_valid first rises. Still open: the detector's
+       boost still leaves an offset that its loop takes tens of milliseconds to remove.
+     - zcd_cold_start_5k, zcd_cold_start_1m (pending)
    * - R18
      - digital_carry changed between reads clears the ring at once while the next code is still
        referenced to the old capture.
@@ -189,8 +193,8 @@ A second reading of the plan and the specification, with nothing simulated, gave
        capacitor holding a large part of the input while code_valid is high. Measured on the
        detector alone at tt: 210 mV left at 5 kHz and 500 mV, 6.7 mV at 1 MHz and 200 mV.
      - high
-     - Pending, as R17.
-     - pending (zcd_cold_start)
+     - As R17.
+     - zcd_cold_start_5k, zcd_cold_start_1m (pending)
    * - C2
      - A stage 0 level near the buffer's threshold flips after the samplers have read but before
        the ripple ends, so sampler 0 and the count disagree by 98 LSB.
@@ -201,8 +205,8 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - At 5 kHz the detector's high-pass shift depends on amplitude through the inverter's clipped
        swing across the pseudo-resistor (-1.87 deg at 100 mV against -1.75 deg at 500 mV at tt).
      - medium
-     - Pending, as R11.
-     - pending (zcd_amplitude_shift)
+     - As R11.
+     - zcd_amplitude_5k, zcd_amplitude_1m (pending)
    * - C4
      - In digital carry a cleared ring floats for up to 200 us and the next gate starts from an
        unknown state.
@@ -239,11 +243,11 @@ read again.
    * - P2
      - Settling within 0.1 deg after a cold start cannot meet zcd_startup's 100 us.
      - zcd_startup keeps its duty-window definition; the phase criterion goes into own rows.
-     - pending (zcd_cold_start)
+     - zcd_cold_start_5k, zcd_cold_start_1m (pending)
    * - P3
      - A 3 ms run from the trip point hides the detector's settled offset.
      - Each detector starts at its balance point, and the drift at the run's end is held.
-     - pending (zcd_amplitude_shift)
+     - zcd_phase bench (zcd_amplitude and zcd_drift rows)
    * - P4
      - The charge-based bias rows read 4.8 and 24.6 LSB per line while the code moved 0 to 2 LSB.
      - The per-gate budget is judged on the code.
@@ -333,3 +337,72 @@ The reviewer also found these to hold: a stage held 10 uV from the threshold res
 0.44 ns, alternate gates are skipped cleanly near 360 deg, about 11 gate delays separate ready from
 precharge when a sig edge comes just after ready, and the ring reset's junction asymmetry is under
 1% of a node's load.
+
+Review of the changed sequencer
+-------------------------------
+
+Before the sequencer's release wait was kept, the specification, the changed plan and the changed
+logic went to a reviewer who had no part in the change. It read the logic and its bench and ran
+the bench; it simulated no transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 2 ms release wait is far shorter than the detector loop's time constant: 0.5 deg of error
+       needs about 36 ms at tt and 160 ms at slow.
+     - high
+     - Not mended: the wait cannot be made long enough on this detector, whose loop is slow
+       because its sources must be slow (design notes, phase against amplitude). The wait is a
+       parameter of the logic.
+     - zcd_cold_start_5k, zcd_cold_start_1m (pending)
+   * - S2
+     - enable falling during the release wait restarted the whole sequence, fast_settle included,
+       so a pixel cycled faster than the wait never settled.
+     - high
+     - The wait keeps its count through a power-down and resumes on the next power-up without a
+       new fast_settle.
+     - sequencer bench (make test-sequencer)
+   * - S3
+     - code_valid was a combinational AND of the state and enable and could glitch.
+     - medium
+     - run_valid is a flop; it rises one clock later and falls at once with wake.
+     - sequencer bench; signoff sim of gate_error and convert at tt after the change read 0.105 LSB and 0.012 deg
+   * - S4
+     - A settle time of zero consumed the pending settle.
+     - medium
+     - The settle stays pending until a non-zero settle has run.
+     - sequencer bench
+   * - S5
+     - The release time could not be set from the top of the logic.
+     - medium
+     - huaro_logic passes RELEASE_US to the sequencer.
+     - rtl/huaro_logic.sv
+   * - S6
+     - The sequencer bench was not in make test.
+     - medium
+     - make test runs it (test-sequencer).
+     - CI
+   * - S7
+     - The plan's sentence that code_valid stays low only until fast_settle has ended no longer
+       holds.
+     - medium
+     - The README states the release wait.
+     - README
+   * - S8
+     - The bench does not try RELEASE_US of 0 or 1, a reset during the wait, or enable_time
+       measured from power-on.
+     - low
+     - Not done.
+     - none
+   * - S9
+     - Nothing stops a negative RELEASE_US.
+     - low
+     - Not done.
+     - none

@@ -1,7 +1,9 @@
 // Huaro logic: the sequencer in the system clock domain and the read-out in the wrap and ready domains.
 `timescale 1ns / 1ps
 
-module huaro_logic (
+module huaro_logic #(
+    parameter int RELEASE_US = 2000
+) (
     input  logic        clock,
     input  logic        reset_n,
     input  logic        enable,
@@ -24,7 +26,9 @@ module huaro_logic (
 
   logic run_valid;
 
-  huaro_sequencer sequencer (
+  huaro_sequencer #(
+      .RELEASE_US(RELEASE_US)
+  ) sequencer (
       .clock,
       .reset_n,
       .enable,

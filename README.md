@@ -63,6 +63,18 @@ before test mode starts at 1.9 us, so it holds for phases up to about 140 deg, a
 frequency needs a deck of its own. A whole conversion with `--at` has not been run yet; only the
 run.sp that signoff writes for it was read.
 
+After power-up the sequencer raises fast_settle for settle_us microseconds (a port of the logic,
+up to 255), which boosts the detectors' pseudo-resistors, then holds code_valid low for a further
+release wait of RELEASE_US microseconds (a parameter of the logic, 2000 by default) while the boost
+decays. A power-down during the wait keeps its count, and the next power-up resumes it without a
+new fast settle. With settle_us at 0 there is no fast settle and no wait, as in the benches that
+start the coupling nodes held. The cold-start time is therefore settle_us plus 2 ms, but that is
+not yet a settled detector: its self-bias loop has a time constant of 9.4 ms at tt and 42 ms at
+slow at 5 kHz and 500 mV (signoff sim of zcd_phase on this commit), so an offset worth 0.1 deg of
+crossing error is reached only after about five time constants, an estimate of some 50 ms at tt and
+230 ms at slow, not a simulated figure. The rows that check it, zcd_cold_start_5k and
+zcd_cold_start_1m, stand in signoff/pending.
+
 Every `signoff sim` ends with "Not a sign-off.": it ran one bench as a designer's check, at the
 corners and samples asked for, and judged only the rows of that bench on what it ran. It leaves
 out the rest of the configuration (other benches, corners, mismatch samples, planted faults and
@@ -149,6 +161,14 @@ limits, circuits and settings) into build/signoff/full/: seventeen runs side by 
 hours on eight cores. On 318945c it ran with six runs paused during CI, and the runs that had not
 finished when the session ended were stopped (Results).
 A row there is not met until CI judges it.
+
+    make crossings
+
+runs each block's shortest bench once at three crossings of the specification's ranges beyond
+the locked corners, whose slow corner already is the slow and cold one: ff at 1.08 V and 85 C with
+bcs passives, ff at 1.32 V and 85 C with wcs passives, and ss at 1.08 V and -20 C with bcs
+passives. It uses `signoff sim` of config/crossings.toml, three runs side by side; its results, failures too, are in doc/crossings.md. `make test-sequencer` runs the
+sequencer's own bench (tests/logic/sequencer_tb.sv), which `make test` also runs.
 
 ## Simulation cost
 

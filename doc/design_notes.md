@@ -42,6 +42,51 @@ These were met while the detector was designed alone, in its own run folder.
   characterisation benches, which set gmin to 1e-15. The whole-circuit benches keep the default
   (see below).
 
+### Phase against amplitude
+
+The zcd_phase bench starts one detector at its own balance point, found by a search on its held
+coupling voltage, and runs it there, so that the settled phase shows rather than the first
+microseconds after the trip point. On the detector as it stands (`signoff sim signoff/huaro.toml
+zcd_phase` at each corner) the rising edge at 5 kHz reads -1.81 deg at 100 mV and -1.70 deg at
+500 mV at tt, -2.85 and -1.96 deg at slow, and -4.32 and -7.76 deg at fast, shifts of 0.11, 0.89
+and 3.45 deg against the 0.5 deg row. At 1 MHz only fast misses (-2.48 and +0.34 deg). We tried
+three ways out, each on a scratch copy of the detector with the bench run through a scratch
+configuration. None is in the product, and the rows stay listed.
+
+The first-order picture is worth keeping in mind. The one-way sources pump a triangle of
+I T / (4 C) onto the coupling node, which peaks at the crossings, so the edge leads by
+I T / (4 C1 A) radians for a coupling capacitor C1 and input amplitude A. That part alone keeps
+the 5 kHz shift under 0.5 deg only for I / C1 below about 20 pA/pF, at every corner. Any other
+current into the coupling node that differs between the two halves of the period moves the
+balance by the ratio of that current to I, and a quarter of that ratio times pi is the phase in
+radians. So at a few pA every fA counts.
+
+| Attempt | Change | What happened |
+|---|---|---|
+| 1 | one-way sources and their mirrors in thick oxide (sg13_hv, 20u/40u and 12u/40u for matching), 1 pF to ground under the coupling node to halve its swing, a boost that decays along a ramp after fast_settle | the boost device was thin oxide and 75 mV short of cut-off at fast, so the sources carried 1.5 nA there and the edge led by 20 to 24 deg at 5 kHz, 100 mV |
+| 2 | as 1 with the boost in thick oxide, 2 pF coupling and 1.5 pF to ground, sources at 2, 8.8 and 36 pA (slow, tt, fast) | the first inverter's thin-oxide gate tunnels into the coupling node 0.5 pA with out1 low and 1.8 pA with out1 high at tt (2.0 and 12.6 pA at fast), so the two halves differ by 27% at tt and the edge led by 26 deg at 5 kHz, 100 mV. Minimum-size inverters cut it to 5.5% at tt and 20% at fast, still a 2.6 deg shift at tt |
+| 3 | both inverters in thick oxide | the sources now balance within 0.1% at tt and 5% at fast, flat over the coupling voltage, but at slow the inverter's 0.52 V trip is below the thick-oxide threshold, it carries a few nA and out1 slews at about 0.1 V/us, so the edge lags by 14 to 31 deg at 5 kHz, 100 mV |
+
+The cause at fast in the detector as it stands is the thin-oxide sink, whose 0.15u/10u device
+leaks 1.6 nA at zero gate voltage at ff and 85 C (24 pA at tt), far above its bias. What the
+attempts show is that the coupling node must see no thin-oxide gate at all, and that the stage
+behind it must still carry microamps at its trip at the slow corner. The next design puts a
+thick-oxide common-source input, biased near 0.7 V by a current-source load of a few microamps,
+behind a 3:1 capacitive divider that keeps the one-way sources out of reverse conduction, and
+follows it with a matched replica stage so that the second stage trips where the servo balances.
+Its speed at 1 MHz, with thick-oxide gates of several square microns on out1, is the open question.
+
+**A drift that was the simulator's.** The first zcd_phase runs at slow read the edge moving by
+0.17 deg over the run's last tenth at 5 kHz, 100 mV, while the coupling node's mean stood still
+to 0.3 uV. At reltol 1e-5 the edge wandered between -2.85 and -3.08 deg from period to period.
+At reltol 1e-6 it reads -2.850 deg in every period, as with a 50 ns step limit, so the bench runs
+at 1e-6.
+
+**A time step that collapsed at the ff_wcs crossing.** The startup bench stopped at 40 us at ff
+with wcs passives on "timestep too small", with the detector's enable_b running away from 0 V
+by 64 uV. It now runs at reltol 1e-4, which reads 5.0 us there and 8.0, 19.0 and 5.0 us at tt,
+slow and fast (7.0, 19.0 and 5.0 us before).
+
 ## Ring
 
 These were met while the ring was designed alone, in its own run folder.
