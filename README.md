@@ -72,8 +72,11 @@ start the coupling nodes held. The cold-start time is therefore settle_us plus 2
 not yet a settled detector: its self-bias loop has a time constant of 9.4 ms at tt and 42 ms at
 slow at 5 kHz and 500 mV (signoff sim of zcd_phase on this commit), so an offset worth 0.1 deg of
 crossing error is reached only after about five time constants, an estimate of some 50 ms at tt and
-230 ms at slow, not a simulated figure. The rows that check it, zcd_cold_start_5k and
-zcd_cold_start_1m, stand in signoff/pending.
+230 ms at slow, not a simulated figure. With a 50 us fast settle at 5 kHz and 500 mV, code_valid
+rises 2.147 ms after enable, and the crossing is then 16.6, 14.1 and 0.05 deg from its settled
+phase at tt, slow and fast, against the 0.1 deg that zcd_cold_start_5k allows (signoff sim of
+zcd_cold_start on this commit's circuits, its 5 kHz runs; the 1 MHz runs were stopped
+unfinished). Both cold-start rows stand in signoff/pending.
 
 Every `signoff sim` ends with "Not a sign-off.": it ran one bench as a designer's check, at the
 corners and samples asked for, and judged only the rows of that bench on what it ran. It leaves
@@ -108,7 +111,13 @@ ran out, and was stopped.
 | active_power | at most 600 uW, tt only | 542.9 | | | met, not judged by CI | full |
 | powerdown_current (stretch) | under 2 uA, tt only | 0.47 | | | met, not judged by CI | full |
 | zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
-| zcd_startup | at most 100 us | 7.0 | 19.0 | 5.0 | met | CI |
+| zcd_startup | at most 100 us | 8.0 | 19.0 | 5.0 | met | CI2 |
+| zcd_amplitude_5k (own) | at most 0.5 deg | 0.106 | 0.890 | 3.446 | not met (three attempts) | CI2 |
+| zcd_amplitude_1m (own) | at most 0.25 deg | 0.007 | 0.018 | 2.820 | not met at fast (three attempts) | CI2 |
+| zcd_drift_5k (own) | at most 0.05 deg | 0 | 0 | 0 | met | CI2 |
+| zcd_drift_1m (own) | at most 0.025 deg | 0 | 0 | 0 | met | CI2 |
+| zcd_cold_start_5k (own) | at most 0.1 deg | 16.6 | 14.1 | 0.05 | not met, not judged by CI | signoff sim, 5 kHz runs |
+| zcd_cold_start_1m (own) | at most 0.1 deg | not finished | not finished | not finished | not judged by CI | |
 | gate_error (own) | at most 0.2 LSB per extra gate | 0.105 | 0 | 0 | met | CI |
 | gate_error_mismatch_slow (own) | at most 0.2 LSB, 5 samples at slow | | 0.105, 0.158, 0.105, 0.053, 0 | | met | CI |
 | gate_error_mismatch_fast (own) | at most 0.2 LSB, 5 samples at fast | | | 0.158, 0.105, 0.263, 0.053, 0.053 | not met (three attempts) | CI |
@@ -119,6 +128,8 @@ ran out, and was stopped.
 | zcd_powerdown_current (own) | at most 100 nA | 0.60 | 0.044 | 37.2 | met | CI |
 | prescaler_midswing (own) | 0 errors | 0 | 0 | 0 | met | CI |
 | prescaler_drift (own) | 0 errors | 0 | 0 | 0 | met | CI |
+
+**CI2** is `.ci/run` on a clean clone of commit 4c47816, which added the detector's zcd_phase bench, the cold-start bench and the sequencer's release wait (about 60 minutes on this machine on 2026-12-22, exit 0, SIGNOFF OPEN: spec 17 of 38 items passed, faults 2 of 2); the rows marked CI above did not change circuits or benches since and were not compared one by one with it.
 
 Both planted faults are caught by gate_error: the stop through the clear path and the start trim
 drawn ten times too long (CI run below).

@@ -76,6 +76,19 @@ behind a 3:1 capacitive divider that keeps the one-way sources out of reverse co
 follows it with a matched replica stage so that the second stage trips where the servo balances.
 Its speed at 1 MHz, with thick-oxide gates of several square microns on out1, is the open question.
 
+**code_valid over a coupling node still far from rest.** After a cold start at 5 kHz and 500 mV the
+first cut raised code_valid as soon as fast_settle fell, with 210 mV still on a coupling node at tt
+(about 24 deg of crossing error); zcd_startup passed because it accepts any duty from 45% to 55%.
+The cause is that the boost ends at once and leaves the rest to the self-bias loop, whose time
+constant is 9.4 ms at tt and 42 ms at slow at 5 kHz, 500 mV (zcd_phase). The sequencer now holds
+code_valid low for a release wait (RELEASE_US, 2 ms) after fast_settle while the boost decays along
+its ramp, and a power-down during the wait resumes it. That mends the abrupt end but not the loop:
+a wait long enough for 0.1 deg would be some 50 ms at tt and 230 ms at slow (five time constants,
+an estimate), and the loop is slow because its sources must be slow for the phase against
+amplitude (above). With the wait, the crossing at the first code_valid still reads 16.6, 14.1 and
+0.05 deg from its settled phase at tt, slow and fast at 5 kHz, 500 mV (signoff sim of
+zcd_cold_start, its 5 kHz runs). The cold-start rows stay listed until the detector changes.
+
 **A drift that was the simulator's.** The first zcd_phase runs at slow read the edge moving by
 0.17 deg over the run's last tenth at 5 kHz, 100 mV, while the coupling node's mean stood still
 to 0.3 uV. At reltol 1e-5 the edge wandered between -2.85 and -3.08 deg from period to period.
