@@ -129,7 +129,7 @@ ran out, and was stopped.
 | prescaler_midswing (own) | 0 errors | 0 | 0 | 0 | met | CI |
 | prescaler_drift (own) | 0 errors | 0 | 0 | 0 | met | CI |
 
-**CI2** is `.ci/run` on a clean clone of commit 4c47816, which added the detector's zcd_phase bench, the cold-start bench and the sequencer's release wait (about 60 minutes on this machine on 2026-12-22, exit 0, SIGNOFF OPEN: spec 17 of 38 items passed, faults 2 of 2); the rows marked CI above did not change circuits or benches since and were not compared one by one with it.
+**CI2** is `.ci/run` on a clean clone of commit 4c47816, which added the detector's zcd_phase bench, the cold-start bench and the sequencer's release wait (about 60 minutes on this machine on 2026-12-22, exit 0, SIGNOFF OPEN: spec 17 of 38 items passed, faults 2 of 2); the rows still marked CI carry the figures of 318945c's run, and CI2's figures for them were not copied here.
 
 Both planted faults are caught by gate_error: the stop through the clear path and the start trim
 drawn ten times too long (CI run below).
