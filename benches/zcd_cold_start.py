@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from zcd_phase import BenchError, bench_settings, measure_case, read_columns, rising_edges, trip_point  # noqa: E402
+from zcd_phase import SOURCE_AND_LOAD, BenchError, bench_settings, measure_case, read_columns, rising_edges, trip_point  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COSIM = os.path.join(ROOT, "build", "rtl", "huaro_cosim.vvp")
@@ -65,16 +65,7 @@ vreset reset_n 0 pwl(0 0 {reset_at} 0 {reset_end} {vdd})
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_end} {vdd})
 vlow low 0 0
 
-* source and phase-detector-like load
-vsig src 0 sin(0 {amplitude} {frequency})
-rsrc src in 10k
-xload1 load1 out vdd 0 load_inverter
-xload2 load2 out vdd 0 load_inverter
-.subckt load_inverter y a vdd vss
-XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends
-
+""" + SOURCE_AND_LOAD + """
 * read-out strobes, one read per input period
 vgate gate 0 pulse(0 {vdd} {gate_at} {edge} {edge} {gate_width} {period})
 vwrap wrap 0 pulse(0 {vdd} {wrap_at} {edge} {edge} {wrap_width} {period})

@@ -21,6 +21,18 @@ RUN_PERIODS = {5e3: 20, 1e6: 100}
 SEARCH_TRIALS = 5
 SEARCH_SETTLED = 1e-6
 
+# the 10 kohm source and the two inverters that stand for the phase detector's inputs
+SOURCE_AND_LOAD = """* source and phase-detector-like load
+vsig src 0 sin(0 {amplitude} {frequency})
+rsrc src in 10k
+xload1 load1 out vdd 0 load_inverter
+xload2 load2 out vdd 0 load_inverter
+.subckt load_inverter y a vdd vss
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+"""
+
 DECK = """zcd {title}
 .include {header}
 .include {netlist}
@@ -31,16 +43,7 @@ ven enable 0 {vdd}
 vlow low 0 0
 {couple}
 
-* source and phase-detector-like load
-vsig src 0 sin(0 {amplitude} {frequency})
-rsrc src in 10k
-xload1 load1 out vdd 0 load_inverter
-xload2 load2 out vdd 0 load_inverter
-.subckt load_inverter y a vdd vss
-XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends
-
+""" + SOURCE_AND_LOAD + """
 * The one-way sources carry a few pA, so every leak that the simulator adds sits far below them.
 * reltol 1e-6 holds the edge to the same time in every period at slow, where 1e-5 let it wander
 * by 0.2 deg at 5 kHz.
