@@ -51,6 +51,15 @@ the phase that it reads, for example
 
 (the CI run's tt conversion, below).
 
+A code comes only from a gate, and close to 0 deg no gate forms. A sig edge only just ahead of
+the ref edge, or one that falls within the clear after a ref edge (which ends 0.49 ns after it at
+tt; design notes, phase detector), starts no gate, or a late one, at every corner, so no code
+comes and the read waits. No bench of the project measures the smallest lead that gives a gate.
+Near 360 deg, where the sig edge falls within the blank after the previous gate, a gate comes only
+every other period (blank bench at 359.0 and 359.5 deg, rows blank_skip and blank_gates in the
+Results). The specification's linearity rows lie between these ends: 20, 90 and 160 deg on the
+transistors, and 5 to 355 deg on the model.
+
 To convert another phase or amplitude, give the convert bench's parameters to `signoff sim`:
 
     signoff sim signoff/huaro.toml convert --corner tt --samples 0 --at phase=45 --out build/signoff/convert45
@@ -128,6 +137,10 @@ ran out, and was stopped.
 | zcd_powerdown_current (own) | at most 100 nA | 0.60 | 0.044 | 37.2 | met | CI |
 | prescaler_midswing (own) | 0 errors | 0 | 0 | 0 | met | CI |
 | prescaler_drift (own) | 0 errors | 0 | 0 | 0 | met | CI |
+
+enable_time is measured after a 2.4 us power-down (2.3 to 4.7 us into the power_cycle bench) with
+equal 200 mV inputs at 1 MHz. The held coupling nodes drift by leakage, most at fast and 85 C, and
+a longer power-down has not been simulated.
 
 **CI2** is `.ci/run` on a clean clone of commit 4c47816, which added the detector's zcd_phase bench, the cold-start bench and the sequencer's release wait (about 60 minutes on this machine on 2026-12-22, exit 0, SIGNOFF OPEN: spec 17 of 38 items passed, faults 2 of 2); the rows still marked CI carry the figures of 318945c's run, and CI2's figures for them were not copied here.
 
