@@ -51,10 +51,11 @@ the phase that it reads, for example
 
 (the CI run's tt conversion, below).
 
-A code comes only from a gate, and close to 0 deg no gate forms. A sig edge only just ahead of
-the ref edge, or one that falls within the clear after a ref edge (which ends 0.49 ns after it at
-tt; design notes, phase detector), starts no gate, or a late one, at every corner, so no code
-comes and the read waits. No bench of the project measures the smallest lead that gives a gate.
+A code comes only from a gate, and close to 0 deg none forms, because the gate's width goes to
+zero there. A sig edge only just ahead of the ref edge, or one that falls within the clear that
+follows each ref edge, starts no gate, or a late one, so no code comes and the read waits. How far
+from 0 deg this band reaches, and how it moves over the corners, has not been measured on the
+present circuits by any bench of the project.
 Near 360 deg, where the sig edge falls within the blank after the previous gate, a gate comes only
 every other period (blank bench at 359.0 and 359.5 deg, rows blank_skip and blank_gates in the
 Results). The specification's linearity rows lie between these ends: 20, 90 and 160 deg on the
@@ -96,13 +97,14 @@ line reads SIGNOFF PASS.
 ## Results
 
 Every figure comes from the schematic netlists. **CI** is `.ci/run` on a clean clone of commit
-318945c, run on this machine on 2026-12-22 (68.7 minutes); later commits changed only the README,
-the design notes, the design review and the reasons in signoff/pending. Its `signoff run
-signoff/huaro.toml` ended SIGNOFF OPEN: everything that failed stands in signoff/pending.
-**full** is `make full` of the same commit 318945c, started beside the CI run at low priority
-(nice 19). To fit the session, six of its seventeen runs were paused while CI ran and resumed one
-by one as others ended; "not finished" marks a run that was still going when the session's time
-ran out, and was stopped.
+4888b4a, run on this machine on 2026-12-23 with nothing else running (16.9 minutes); the commit
+after it changed only the README and the design notes. Its `signoff run signoff/huaro.toml` ended
+SIGNOFF OPEN (spec 17 of 38 items passed, faults 2 of 2): everything that failed stands in
+signoff/pending. Its figures are the same, to the digits shown, as those this page gave before from
+the CI runs of 318945c and 4c47816. **full** is `make full` of commit 318945c, started beside that
+commit's CI run at low priority (nice 19). To fit the session, six of its seventeen runs were paused
+while CI ran and resumed one by one as others ended; "not finished" marks a run that was still going
+when the session's time ran out, and was stopped.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -120,11 +122,11 @@ ran out, and was stopped.
 | active_power | at most 600 uW, tt only | 542.9 | | | met, not judged by CI | full |
 | powerdown_current (stretch) | under 2 uA, tt only | 0.47 | | | met, not judged by CI | full |
 | zcd_stability | at least 60 deg | 97.1 | 93.3 | 173.3 | met | CI |
-| zcd_startup | at most 100 us | 8.0 | 19.0 | 5.0 | met | CI2 |
-| zcd_amplitude_5k (own) | at most 0.5 deg | 0.106 | 0.890 | 3.446 | not met (three attempts) | CI2 |
-| zcd_amplitude_1m (own) | at most 0.25 deg | 0.007 | 0.018 | 2.820 | not met at fast (three attempts) | CI2 |
-| zcd_drift_5k (own) | at most 0.05 deg | 0 | 0 | 0 | met | CI2 |
-| zcd_drift_1m (own) | at most 0.025 deg | 0 | 0 | 0 | met | CI2 |
+| zcd_startup | at most 100 us | 8.0 | 19.0 | 5.0 | met | CI |
+| zcd_amplitude_5k (own) | at most 0.5 deg | 0.106 | 0.890 | 3.446 | not met (three attempts) | CI |
+| zcd_amplitude_1m (own) | at most 0.25 deg | 0.007 | 0.018 | 2.820 | not met at fast (three attempts) | CI |
+| zcd_drift_5k (own) | at most 0.05 deg | 0 | 0 | 0 | met | CI |
+| zcd_drift_1m (own) | at most 0.025 deg | 0 | 0 | 0 | met | CI |
 | zcd_cold_start_5k (own) | at most 0.1 deg | 16.6 | 14.1 | 0.05 | not met, not judged by CI | signoff sim, 5 kHz runs |
 | zcd_cold_start_1m (own) | at most 0.1 deg | not finished | not finished | not finished | not judged by CI | |
 | gate_error (own) | at most 0.2 LSB per extra gate | 0.105 | 0 | 0 | met | CI |
@@ -141,8 +143,6 @@ ran out, and was stopped.
 enable_time is measured after a 2.4 us power-down (2.3 to 4.7 us into the power_cycle bench) with
 equal 200 mV inputs at 1 MHz. The held coupling nodes drift by leakage, most at fast and 85 C, and
 a longer power-down has not been simulated.
-
-**CI2** is `.ci/run` on a clean clone of commit 4c47816, which added the detector's zcd_phase bench, the cold-start bench and the sequencer's release wait (about 60 minutes on this machine on 2026-12-22, exit 0, SIGNOFF OPEN: spec 17 of 38 items passed, faults 2 of 2); the rows still marked CI carry the figures of 318945c's run, and CI2's figures for them were not copied here.
 
 Both planted faults are caught by gate_error: the stop through the clear path and the start trim
 drawn ten times too long (CI run below).
@@ -166,16 +166,15 @@ The test command is
 
     make test
 
-It builds the logic from source, runs our own tests (the figure scripts in tests/test_figures.py
-and the read-out test in tests/logic/readout_tb.sv, a few seconds) and then `signoff run` on each
-configuration in signoff/, which is signoff/huaro.toml alone: about 69 minutes on eight cores
-(CI run below). `.ci/run` installs what
-the build needs and calls it.
+It builds the logic from source, runs our own tests (the figure scripts in tests/test_figures.py and
+the read-out test in tests/logic/readout_tb.sv, a few seconds) and then `signoff run` on each
+configuration in signoff/, which is signoff/huaro.toml alone: about 17 minutes on eight cores with
+nothing else running (CI run below). `.ci/run` installs what the build needs and calls it.
 
-signoff/huaro.toml judges every locked transistor row except those of the four benches that
-CI's two hours cannot hold (below, simulation cost): phase (phase_error, test_gain, lsb),
-power_cycle (enable_time, active_power and the stretch row powerdown_current), duty (duty_shift)
-and carry (residue_carry, residue_carry_mismatch). Those rows stand in signoff/pending with their
+signoff/huaro.toml judges every locked transistor row except those of the four benches that CI's two
+hours were judged unable to hold (below, simulation cost): phase (phase_error, test_gain, lsb),
+power_cycle (enable_time, active_power and the stretch row powerdown_current), duty (duty_shift) and
+carry (residue_carry, residue_carry_mismatch). Those rows stand in signoff/pending with their
 figures from
 
     make full
@@ -238,16 +237,19 @@ the carry bench at tt reached its 150-minute time-out at low priority, so the ca
 not been compared with a reference. These ten-period cost
 runs and the reference runs were scratch runs of commit bd23795's circuits, which 4600b18 keeps.
 
-**CI's time.** The CI run above took 68.7 minutes on this machine's eight cores and
-446 core-minutes, against the 50 minutes and 400 core-minutes aimed at; its longest runs are
-the hold bench at fast (39.7 minutes) and the convert bench at fast (37.7 minutes), and the two
-planted faults add 12.4 minutes after the rows. With the
-phase, power_cycle, duty and carry benches as well (800, about 1,000, 1,000 and 400 ns of running
-ring, seventeen runs), a run would need several hundred more core-minutes: power_cycle at tt took
-41 minutes of CPU and carry at tt 23 minutes at the cheaper setting (scratch runs of bd23795), and
-phase at fast had not finished after 82 minutes when it was stopped. So CI keeps those four
-benches out (the fallback), and their rows stand in signoff/pending with the figures of
-`make full`. Each bench's `minutes`, its time-out, is at least twice the CPU time seen here.
+**CI's time.** The CI run above, with nothing else running on the machine, took 16.9 minutes on its
+eight cores and 117 core-minutes of user time, against the 50 minutes and 400 core-minutes aimed at.
+signoff's rows took 845 s and the two planted faults 168 s after them; the longest runs were the
+hold bench at fast and the convert bench at fast, about 9 and 8 minutes (from the times of their run
+files). The earlier CI runs (68.7 minutes for 318945c) ran beside `make full`, so their times
+measured the load as well. With the phase, power_cycle, duty and carry benches added (800, about
+1,000, 1,000 and 400 ns of running ring, seventeen runs), a run was estimated to need several
+hundred more core-minutes: power_cycle at tt took 41 minutes of CPU and carry at tt 23 minutes at
+the cheaper setting (scratch runs of bd23795), and phase at fast had not finished after 82 minutes
+in `make full` beside CI, when it was stopped. Whether the scratch runs shared the machine is not
+recorded, and none of these timings has been repeated on an idle machine. So CI keeps those four
+benches out (the fallback), and their rows stand in signoff/pending with the figures of `make full`.
+Each bench's `minutes`, its time-out, is at least twice the CPU time seen here.
 
 ## Power
 

@@ -14,8 +14,8 @@ four inverters, the clear lasted from 0.34 ns to 0.73 ns after the ref edge. At 
 the sig edge comes 0.55 ns after the ref edge, so it fell inside the clear in every period and no
 gate ever started (blank bench, tt: one gate in four periods). The clear is now self-timed: the ref
 edge clears the sig flop at once and the ref flop as soon as sig_q is low, through one AOI stage.
-The band where a sig edge is lost now ends 0.49 ns after the ref edge at tt, and the blank bench
-shows a gate every other period with none started under a read.
+The band where a sig edge is lost then ended 0.49 ns after the ref edge at tt (first cut, commit
+841251b), and the blank bench shows a gate every other period with none started under a read.
 
 **Output drive.** The ring's gate switches load gate with about 0.6 pF and gate_b with about
 1.5 pF. The first output stage (10 um PMOS) gave edges of several hundred ps. It is now a tapered
